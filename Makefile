@@ -1,0 +1,50 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CONFIG := signoff/oriel.toml
+MAX_CTRL_CELLS := 60
+
+.PHONY: all setup build netlists logic test unit signoff clean
+
+all: setup build
+	signoff sim $(CONFIG) sine --corner typ
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
+
+build: netlists logic
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+logic: build/logic/oriel_ctrl.spice
+
+build/logic/oriel_ctrl.v: rtl/oriel_ctrl.sv scripts/synth_ctrl.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
+	@cells=$$(awk '/cells$$/ {print $$1; exit}' build/logic/oriel_ctrl.stat); \
+	  echo "oriel_ctrl: $$cells kit cells"; \
+	  [ -n "$$cells" ] && [ $$cells -le $(MAX_CTRL_CELLS) ] || { echo "oriel_ctrl needs at most $(MAX_CTRL_CELLS) cells"; exit 1; }
+
+build/logic/oriel_ctrl.spice: build/logic/oriel_ctrl.v scripts/netlist_spice.py
+	python3 scripts/netlist_spice.py $< --top oriel_ctrl --cells $(STDCELLS) --output $@
+
+test: setup build unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

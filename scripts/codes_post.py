@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Figures of the codes that the sine and dc benches wrote as thermometer samples."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+PERIOD = 6.25e-9
+FIRST_RISE = PERIOD / 8
+RELEASE = 20e-9
+SETTLE = 32
+
+
+def thermometer_codes(path, count, first_rise=FIRST_RISE, release=RELEASE):
+    """Comparators high at the end of each cycle, for the cycles that begin after the reset is released.
+
+    The retimed bits change on the falling edge, so the sample is taken an eighth of a period
+    before the next rise, where the logic registers them.
+    """
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 14 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: expected 7 pairs of time and voltage columns")
+    times, bits = table[:, 0], table[:, 1::2]
+    first = int(np.ceil((release - first_rise) / PERIOD))
+    samples = first_rise + (first + np.arange(count)) * PERIOD + 7 * PERIOD / 8
+    if samples[-1] > times[-1]:
+        raise ValueError(f"{path}: the run ends at {times[-1]:.4g} s, before the last sample")
+    high = np.column_stack([np.interp(samples, times, bits[:, column]) for column in range(7)]) > bits.max() / 2
+    return high.sum(axis=1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["sine", "dc"])
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if args.bench == "sine":
+        codes = thermometer_codes(folder / "thermometer.txt", SETTLE + measure.RECORD)
+        print(f"sndr_db = {measure.sndr_db(codes):.3f}")
+    else:
+        codes = thermometer_codes(folder / "thermometer.txt", SETTLE + 128)
+        print(f"err_pct = {measure.dc_error_pct(codes[SETTLE:], float(os.environ['SIGNOFF_DCIN'])):.4f}")
+    print("histogram: " + " ".join(map(str, np.bincount(codes[SETTLE:], minlength=8))))
+    np.savetxt(folder / "codes.txt", codes, fmt="%d")
+
+
+if __name__ == "__main__":
+    main()

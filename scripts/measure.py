@@ -1,0 +1,77 @@
+"""Figures of the modulator's output codes and of the integrators' ramps."""
+
+import math
+
+import numpy as np
+
+LEVELS = 7
+RECORD = 1024
+SIGNAL_BINS = (6, 8)
+NOISE_BINS = ((2, 5), (9, 32))
+
+
+def level(codes):
+    """Quantizer output v in units of full scale, from the count of comparators high."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise ValueError("codes are missing or not numbers")
+    if np.any((codes < 0) | (codes > LEVELS) | (codes != np.round(codes))):
+        raise ValueError(f"codes must be whole numbers from 0 to {LEVELS}")
+    return (2 * codes - LEVELS) / LEVELS
+
+
+def sndr_db(codes, record=RECORD):
+    """SNDR of the last `record` codes."""
+    return spectrum_sndr_db(level(codes), record)
+
+
+def spectrum_sndr_db(values, record=RECORD, signal_bins=SIGNAL_BINS, noise_bins=NOISE_BINS):
+    """SNDR of the last `record` values with a Hann window, signal and noise summed over the given bins."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values are not numbers")
+    if values.size < record:
+        raise ValueError(f"{values.size} codes, {record} needed")
+    values = values[-record:]
+    window = np.hanning(record + 1)[:-1]
+    power = np.abs(np.fft.rfft(values * window)) ** 2
+    signal = power[signal_bins[0]:signal_bins[1] + 1].sum()
+    noise = sum(power[low:high + 1].sum() for low, high in noise_bins)
+    if signal <= 0 or noise <= 0:
+        raise ValueError("no signal or no noise in the chosen bins")
+    return 10 * math.log10(signal / noise)
+
+
+def dc_error_pct(codes, dcin):
+    """Mean output level minus the DC input, in percent of full scale."""
+    return 100 * (float(np.mean(level(codes))) - dcin)
+
+
+def worst(values):
+    """The figure farthest from zero, with its sign."""
+    values = list(values)
+    if not values or not all(map(math.isfinite, values)):
+        raise ValueError("no figures to choose from")
+    return max(values, key=abs)
+
+
+def tau_from_ramp(times, volts, vin, start, stop):
+    """Time constant of an inverting integrator from the slope of its output over [start, stop]."""
+    times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
+    if times.size != volts.size or not np.all(np.isfinite(volts)) or vin == 0:
+        raise ValueError("ramp samples are missing or garbled")
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 3:
+        raise ValueError("fewer than three samples inside the ramp window")
+    slope = np.polyfit(times[inside], volts[inside], 1)[0]
+    tau = -vin / slope
+    if not tau > 0:
+        raise ValueError("the ramp runs the wrong way for an inverting integrator")
+    return tau
+
+
+def pick_trim(taus, nominal):
+    """The trim code whose time constant lies nearest the nominal; the lower code on a tie."""
+    if not taus or nominal <= 0 or not all(map(math.isfinite, taus.values())):
+        raise ValueError("no time constants to choose from")
+    return min(sorted(taus), key=lambda code: abs(taus[code] / nominal - 1))

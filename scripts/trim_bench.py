@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Trim search at 27 C, then both time constants at the corner's temperature with the chosen code."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TAU1, TAU2 = 6.25e-9, 12.5e-9
+RELEASE = 5e-9
+WINDOW = (RELEASE + 2e-9, RELEASE + 18e-9)
+SEARCH_TEMP = 27
+CODES = range(16)
+FAILURE = re.compile(r"(?im)^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted)")
+
+
+def simulate(folder, name, code, temp):
+    """One ramp run; returns (tau1, tau2) in seconds."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
+    body = (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)[1]
+    body = body.replace(".control", f".param code={code}\n.control", 1).replace("wrdata ramp.txt", f"wrdata {name}.txt")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"trim run {name}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
+    table = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    if table.shape[1] != 12:
+        raise RuntimeError(f"{name}.txt: expected 6 pairs of columns")
+    times = table[:, 0]
+    o1p, o1n, o2p, o2n, inp, inn = (table[:, 2 * column + 1] for column in range(6))
+    inside = (times >= WINDOW[0]) & (times <= WINDOW[1])
+    vin = float(np.mean((inp - inn)[inside]))
+    return (measure.tau_from_ramp(times, o1p - o1n, vin, *WINDOW),
+            measure.tau_from_ramp(times, o2p - o2n, vin, *WINDOW))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    search = {code: simulate(folder, f"search{code}", code, SEARCH_TEMP)[0] for code in CODES}
+    code = measure.pick_trim(search, TAU1)
+    tau1, tau2 = simulate(folder, "corner", code, float(os.environ["SIGNOFF_TEMP"]))
+    print("search at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in search.items()))
+    print(f"trim_code = {code}")
+    print(f"tau1_ns = {tau1 * 1e9:.4f}")
+    print(f"tau2_ns = {tau2 * 1e9:.4f}")
+    print(f"tau1_err_pct = {100 * (tau1 / TAU1 - 1):.3f}")
+    print(f"tau2_err_pct = {100 * (tau2 / TAU2 - 1):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
