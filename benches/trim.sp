@@ -14,7 +14,7 @@ vbias bias_en 0 {vdd}
 vfast fast_charge 0 0
 vdac dac_en 0 0
 xbias vdda 0 vref bias_en fast_charge dac_en ib1 ib2 dbp dbpc dbnc dbn replica replica bias
-xdac vdda 0 dbp dbpc dbnc dbn lo lo lo lo hi hi hi hi hi hi lo lo lo lo vgp vgn dac
+xdac vdda 0 dbp dbpc dbnc dbn hi hi hi lo lo lo lo lo lo lo hi hi hi hi vgp vgn dac
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -30,17 +30,17 @@ vinp inp_s 0 {0.6 + vin/2}
 vinn inn_s 0 {0.6 - vin/2}
 rinp inp_s inp 50
 rinn inn_s inn 50
-xint1 vdda 0 vref ib1 inp inn vgp vgn o1p o1n o1p o1n cm1 cm1 rst 0 atp atn trim0 trim1 trim2 trim3 integ1
-xint2 vdda 0 vref ib2 inp inn o2p o2n o2p o2n cm2 cm2 rst trim0 trim1 trim2 trim3 integ2
+xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atp atn vdda 0 integ1
+xint2 inp inn o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst vdda 0 integ2
 xsum o1n o1p o2n o2p qp qn 0 sumnet
 catp atp 0 1p
 catn atn 0 1p
 
-.save v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn)
+.save v(o1p) v(o1n) v(vgp) v(vgn) v(o2p) v(o2n) v(vgp2) v(vgn2) v(inp) v(inn)
 .tran 0.1n 25n
 
 .control
 run
-wrdata ramp.txt v(o1p) v(o1n) v(o2p) v(o2n) v(inp) v(inn)
+wrdata ramp.txt v(o1p) v(o1n) v(vgp) v(vgn) v(o2p) v(o2n) v(vgp2) v(vgn2) v(inp) v(inn)
 .endc
 .end

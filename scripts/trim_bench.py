@@ -22,7 +22,8 @@ FAILURE = re.compile(r"(?im)^\s*(error\b|.*\berror:|.*timestep too small|.*simul
 
 
 def simulate(folder, name, code, temp):
-    """One ramp run; returns (tau1, tau2) in seconds."""
+    """One ramp run; returns each integrator's RC (from the capacitor's ramp against the resistor's
+    voltage) and its effective time constant (from the output's ramp against the input), in seconds."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
     body = (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)[1]
@@ -34,25 +35,33 @@ def simulate(folder, name, code, temp):
     if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
         raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
     table = np.loadtxt(folder / f"{name}.txt", ndmin=2)
-    if table.shape[1] != 12:
-        raise RuntimeError(f"{name}.txt: expected 6 pairs of columns")
+    if table.shape[1] != 20:
+        raise RuntimeError(f"{name}.txt: expected 10 pairs of columns")
     times = table[:, 0]
-    o1p, o1n, o2p, o2n, inp, inn = (table[:, 2 * column + 1] for column in range(6))
+    o1p, o1n, g1p, g1n, o2p, o2n, g2p, g2n, inp, inn = (table[:, 2 * column + 1] for column in range(10))
     inside = (times >= WINDOW[0]) & (times <= WINDOW[1])
-    vin = float(np.mean((inp - inn)[inside]))
-    return (measure.tau_from_ramp(times, o1p - o1n, vin, *WINDOW),
-            measure.tau_from_ramp(times, o2p - o2n, vin, *WINDOW))
+
+    def taus(outp, outn, groundp, groundn):
+        across_r = float(np.mean(((inp - groundp) - (inn - groundn))[inside]))
+        across_c = (outp - groundp) - (outn - groundn)
+        rc = measure.tau_from_ramp(times, across_c, across_r, *WINDOW)
+        effective = measure.tau_from_ramp(times, outp - outn, float(np.mean((inp - inn)[inside])), *WINDOW)
+        return rc, effective
+
+    return taus(o1p, o1n, g1p, g1n) + taus(o2p, o2n, g2p, g2n)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     search = {code: simulate(folder, f"search{code}", code, SEARCH_TEMP)[0] for code in CODES}
     code = measure.pick_trim(search, TAU1)
-    tau1, tau2 = simulate(folder, "corner", code, float(os.environ["SIGNOFF_TEMP"]))
+    tau1, ramp1, tau2, ramp2 = simulate(folder, "corner", code, float(os.environ["SIGNOFF_TEMP"]))
     print("search at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in search.items()))
     print(f"trim_code = {code}")
     print(f"tau1_ns = {tau1 * 1e9:.4f}")
     print(f"tau2_ns = {tau2 * 1e9:.4f}")
+    print(f"ramp1_ns = {ramp1 * 1e9:.4f}")
+    print(f"ramp2_ns = {ramp2 * 1e9:.4f}")
     print(f"tau1_err_pct = {100 * (tau1 / TAU1 - 1):.3f}")
     print(f"tau2_err_pct = {100 * (tau2 / TAU2 - 1):.3f}")
 

@@ -1,0 +1,68 @@
+Design notes
+============
+
+Loop coefficients
+-----------------
+
+The prototype has NTF(z) = (1 - z^-1)^2, so its sampled loop response is h[n] = n + 1. The
+NRZ DAC pulse runs from d to 1 + d periods after the sampling edge, and matching the sampled pulse
+responses of c1/(sT) + c2/(sT)^2 plus a direct path k0 gives c2 = 1, c1 = 3/2 + d and
+k0 = 2 - c1 (1 - d) - c2 (1 - d)^2 / 2. With d = 1/2 the weights are c1 = 2, c2 = 1 and k0 = 7/8.
+The filter is built as x1 = (u - v)/(s tau1) with tau1 = T, x2 = x1/(s tau2) with tau2 = 2T, and
+q = 2 x1 + 2 x2 - k0 v. The summing network halves each side (Ra = Rb = 8 kohm), so the
+thresholds at the summing node are a quarter of those on q.
+
+``scripts/loop_fit.py`` refits a1, a2 and k0 from measured time constants, OTA lags, the summing
+node's pole and the DAC delay, and turns them into Ra, Rb, a threshold scale and the dac0 unit
+current at a fixed node resistance of 4 kohm. Because the summing network is passive, a1 + a2
+fixes the threshold scale.
+
+Design failures
+---------------
+
+Each entry gives what was seen, its cause and the fix.
+
+Trim bench read integ1's RC 9% high
+   The first trim runs put 5.47 ns on integ1 at code 0, where 10 kohm and 500 fF give 5.0 ns,
+   while integ2 read true. The bench drove one DAC unit with t and tb both low, so both of its
+   PMOS steering switches were on and shorted the virtual grounds through the parked unit. The
+   bench now drives complementary bits, and code 0 reads 5.03 ns.
+
+Integrator common mode latched in reset
+   With the outputs shorted to the virtual grounds, a low output common mode turned the input pair
+   off and held it there, at slow and at fast. A small replica of the input pair now sets the fixed
+   part of the first-stage loads, which removes the latch state.
+
+Common-mode loop unstable before the differential loop closed
+   The tail's output conductance, fed back through the integrating capacitors, is positive
+   common-mode feedback. In integ2 its gain reached about 1.3. The tail now has L = 4 um, and the
+   same replica sets the fixed loads.
+
+Bias coupling between the two OTA stages
+   Sharing one bias node between the tail and the second-stage loads coupled the two common-mode
+   loops and gave a resonance near 3 MHz. The second-stage loads have their own bias branch.
+
+Unequal constant-gm branches
+   The start-up node did not pull fully low and leaked 2 uA into one branch of the core (8.0 against
+   5.8 uA). A stronger pull-down mirror and a longer start-up device fixed it.
+
+Slow bias settling
+   Long-channel fast-charge sources, about 160 um^2 of gate, sat on the core's bias lines and the
+   core took about 500 ns to settle. They are short-channel now. A preset of the replica's gate line
+   from the constant-gm current did not track vref/R and was off by up to 25% over corners, so fast
+   charge now raises the replica amplifier's tail current instead. The dbn line, charged through a
+   four-unit diode, took about 130 ns per time constant and now has an eight-unit generator and a
+   preset from the core.
+
+Ladder sink above its source
+   The uncascoded NMOS sink drew 9% more than the PMOS source because its drain sits high. Its
+   width was cut from 8.75 um to 8.0 um.
+
+Wide single-finger devices
+   The kit's PSP model gave threshold shifts of about 50 mV for a 24 um single-finger device and
+   wrong currents above 47 um. Every device keeps W/ng at about 8 um or less.
+
+DC bench drove half the input
+   The first dc run tracked 0.25 FS at dcin = 0.5. The deck scaled dcin by 0.2 V a side, which is a
+   quarter of full scale in all (0.8 V differential). The loop itself balanced exactly at that
+   input. The deck now applies 0.4 V times dcin to each side.
