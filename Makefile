@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG := signoff/oriel.toml
 MAX_CTRL_CELLS := 60
 
-.PHONY: all setup build netlists logic test unit signoff clean
+.PHONY: all setup build netlists logic test unit signoff refit clean
 
 all: setup build
 	signoff sim $(CONFIG) sine --corner typ
@@ -45,6 +45,9 @@ unit:
 
 signoff: build
 	signoff run $(CONFIG)
+
+refit:
+	python3 scripts/loop_fit.py doc/loop_fit_typ.json
 
 clean:
 	rm -rf build

@@ -1,8 +1,6 @@
-* supplies and reference through their source resistance
-vsa vdda_s 0 {vdd}
-rsa vdda_s vdda 0.5
-vsd vddd_s 0 {vdd}
-rsd vddd_s vddd 0.5
+* supplies, and the reference through its source resistance
+vsa vdda 0 {vdd}
+vsd vddd 0 {vdd}
 vref vref_s 0 0.6
 rref vref_s vref 50
 cref vref 0 100p
@@ -33,3 +31,7 @@ xdut vdda 0 vddd 0 inp inn vref clk pd bias_en fast_charge dac_en rst rst tsel a
 * test bus load
 catp atp 0 1p
 catn atn 0 1p
+
+* The operating point at slow converges only from the balanced state, so the integrators, their
+* virtual grounds and the summing node start at the common mode.
+.nodeset v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6 v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.vgp2)=0.6 v(xdut.vgn2)=0.6 v(xdut.qp)=0.6 v(xdut.qn)=0.6

@@ -1,8 +1,6 @@
-* supplies and reference through their source resistance
-vsa vdda_s 0 {vdd}
-rsa vdda_s vdda 0.5
-vsd vddd_s 0 {vdd}
-rsd vddd_s vddd 0.5
+* supplies, and the reference through its source resistance
+vsa vdda 0 {vdd}
+vsd vddd 0 {vdd}
 vref vref_s 0 0.6
 rref vref_s vref 50
 cref vref 0 100p
@@ -30,3 +28,7 @@ cc0 code0 0 20f
 cc1 code1 0 20f
 cc2 code2 0 20f
 cvalid valid 0 20f
+
+* The operating point at slow converges only from the balanced state, so the integrators, their
+* virtual grounds and the summing node start at the common mode.
+.nodeset v(xdut.xcore.o1p)=0.6 v(xdut.xcore.o1n)=0.6 v(xdut.xcore.o2p)=0.6 v(xdut.xcore.o2n)=0.6 v(xdut.xcore.vgp)=0.6 v(xdut.xcore.vgn)=0.6 v(xdut.xcore.vgp2)=0.6 v(xdut.xcore.vgn2)=0.6 v(xdut.xcore.qp)=0.6 v(xdut.xcore.qn)=0.6

@@ -10,25 +10,26 @@ vinp inp_s 0 sin(0.6 {amp} {fin})
 vinn inn_s 0 sin(0.6 {-amp} {fin})
 
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-.save i(vsa) i(vsd) i(vref)
-.tran 0.78125n 6.81328n
-
-* power over the record, from both supplies and the reference
-.meas tran ia avg i(vsa) from=220n to=6.8125u
-.meas tran id avg i(vsd) from=220n to=6.8125u
-.meas tran ir avg i(vref) from=220n to=6.8125u
-.meas tran power_mw param='-1e3*(ia + id)*vdd - 1e3*ir*0.6'
-
-* integrator swings as fractions of full scale
-.meas tran x1max max v(xdut.o1n,xdut.o1p) from=220n to=6.8125u
-.meas tran x1min min v(xdut.o1n,xdut.o1p) from=220n to=6.8125u
-.meas tran x2max max v(xdut.o2n,xdut.o2p) from=220n to=6.8125u
-.meas tran x2min min v(xdut.o2n,xdut.o2p) from=220n to=6.8125u
-.meas tran x1_peak_fs param='max(abs(x1max), abs(x1min))/0.8'
-.meas tran x2_peak_fs param='max(abs(x2max), abs(x2min))/0.8'
+.save i(vsa) i(vsd) i(vref) v(vdda) v(vddd) v(vref_s)
+.tran 0.78125n 6.81328u
 
 .control
 run
+
+* power over the record, from both supplies and the reference
+let supplied = -(v(vdda)*i(vsa) + v(vddd)*i(vsd) + v(vref_s)*i(vref))
+meas tran power avg supplied from=220n to=6.8125u
+let power_mw = power*1e3
+print power_mw
+
+* integrator swings as fractions of full scale, x = v(on) - v(op) for both
+let x1_abs = abs(v(xdut.o1n) - v(xdut.o1p))
+let x2_abs = abs(v(xdut.o2n) - v(xdut.o2p))
+meas tran x1_peak max x1_abs from=220n to=6.8125u
+meas tran x2_peak max x2_abs from=220n to=6.8125u
+let x1_peak_fs = x1_peak/0.8
+let x2_peak_fs = x2_peak/0.8
+print x1_peak_fs x2_peak_fs
 linearize v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 wrdata thermometer.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 .endc

@@ -7,7 +7,7 @@ E {}
 T {10 uA = 1.75 dac units, mirrored from the dac lines} 200 -360 0 0 0.3 0.3 {}
 T {source and sink keep the dac unit length so the ratio holds over corners} 200 -330 0 0 0.3 0.3 {}
 T {sink 8u, not 8.75u: its drain sits 0.15 V above the dac sink and draws more} 200 -300 0 0 0.3 0.3 {}
-T {rseg = 2.857k = 4 rrep / (21 x 1.75), so the step is vref/21} 500 -80 0 0 0.3 0.3 {}
+T {rseg = 2.31k, 0.81 of 4 rrep / (21 x 1.75), the threshold scale of the loop refit} 500 -80 0 0 0.3 0.3 {}
 T {vref takes the difference between source and sink} 500 -50 0 0 0.3 0.3 {}
 T {tap wiring to seven comparator gates} 800 -80 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=vdda}
@@ -31,22 +31,22 @@ C {devices/lab_pin.sym} 320 170 0 0 {name=l5 lab=tm3}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l6 lab=dbn}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l7 lab=vssa}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l8 lab=vssa}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=1e-6 l=10.85e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=1e-6 l=8.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l9 lab=tp3}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l10 lab=tp2}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=R2 w=1e-6 l=10.85e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=R2 w=1e-6 l=8.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l11 lab=tp2}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l12 lab=tp1}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R3 w=1e-6 l=10.85e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R3 w=1e-6 l=8.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=tp1}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=vref}
-C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=R4 w=1e-6 l=10.85e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=R4 w=1e-6 l=8.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l15 lab=vref}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l16 lab=tm1}
-C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R5 w=1e-6 l=10.85e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 740 0 0 0 {name=R5 w=1e-6 l=8.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l17 lab=tm1}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l18 lab=tm2}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R6 w=1e-6 l=10.85e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R6 w=1e-6 l=8.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l19 lab=tm2}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l20 lab=tm3}
 C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}

@@ -66,3 +66,21 @@ DC bench drove half the input
    The first dc run tracked 0.25 FS at dcin = 0.5. The deck scaled dcin by 0.2 V a side, which is a
    quarter of full scale in all (0.8 V differential). The loop itself balanced exactly at that
    input. The deck now applies 0.4 V times dcin to each side.
+
+Loop oscillated with the comparator's clock switches above the input pairs
+   A comparator with its clock switches between the input pairs and the latch, and the pair sources
+   on vssa, left the pairs in triode during reset. The sine run at typical then swung x1 to 1.18 FS
+   and x2 to 1.08 FS, used every code in a limit cycle and gave 47.2 dB. A 1.2 us run of the same
+   loop with the clocked-tail comparator kept x1 under 0.33 FS and x2 under 0.65 FS. The
+   clocked-tail StrongARM is back in place.
+
+Timestep too small with loose tolerances
+   With reltol = 1e-3 the wake run at typical and the dc runs at slow and fast stopped with
+   "timestep too small" on the supply or reference node, some a few hundred cycles in. reltol is
+   back at 1e-4. trtol = 20 stays, because it cut the transient's timepoints by a quarter at the same
+   power figure (1.5946 against 1.5970 mW on a 32-cycle run).
+
+Operating point at slow
+   At slow the operating point of oriel_core failed through gmin and source stepping and through
+   ngspice's transient fallback. A nodeset of the integrator outputs, virtual grounds and summing
+   node at 0.6 V lets the fallback converge.

@@ -1,0 +1,102 @@
+oriel-loop datasheet
+====================
+
+oriel-loop is a second-order continuous-time delta-sigma ADC macro for IHP SG13G2. It samples at
+160 MHz with a 3-bit flash quantizer and converts a 5 MHz band, which is an oversampling ratio of
+16. The loop filter is a CIFF chain of two active-RC integrators. The quantizer decides on the
+rising clock edge and the feedback DACs switch on the falling edge, and a direct DAC into the
+summing node compensates that half-clock delay. The macro powers down to leakage and wakes on a
+fixed count of clock cycles. Its RC time constants are trimmed by a 4-bit capacitor code.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supplies vdda and vddd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 160 MHz, 50% duty cycle
+   * - Reference vref
+     - 0.6 V from the host
+   * - Full scale
+     - 4/3 vref, 0.8 V peak differential at vref = 0.6 V
+   * - Input common mode
+     - vref
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda, vssa
+     - supply
+     - analog supply and ground
+   * - vddd, vssd
+     - supply
+     - digital supply and ground, same voltage as vdda
+   * - inp, inn
+     - input
+     - differential input, 10 kohm to a virtual ground on each side
+   * - vref
+     - input
+     - reference; sets full scale, the ladder, the DAC current and every common mode
+   * - clk
+     - input
+     - sampling clock
+   * - pd
+     - input
+     - power-down, active high, asynchronous. It must be high while the supplies rise and for at
+       least 100 ns after both are within range, because it is the only reset of the sequencer.
+   * - trim[3:0]
+     - input
+     - time-constant code for both integrators, static
+   * - tmode
+     - input
+     - trim measurement mode, static
+   * - atp, atn
+     - output
+     - first integrator's output on the test bus while tmode is high
+   * - code[2:0]
+     - output
+     - number of comparators high, 0 to 7, registered on the rising clock edge
+   * - valid
+     - output
+     - high once the wake-up sequence has finished
+
+The output level in units of full scale is v = (2 code - 7)/7.
+
+Wake-up and power-down
+----------------------
+
+While pd is high every bias current is off, both integrators are held in reset, valid is low and
+the sequencer is cleared. The first gate on clk is a NAND with pd_n, so the clock does not toggle
+inside the macro. After pd falls, a two-flop synchroniser starts the sequencer, which raises the
+bias enable and a fast-charge branch for the DAC bias lines, drops the fast charge after 16
+cycles, releases the integrators' reset at 96 cycles and raises valid 32 cycles later.
+
+Time-constant trim
+------------------
+
+Each integrator's capacitor is C = C_nom (0.80 + 0.03 code), with C1 = 625 fF and C2 = 312.5 fF
+at code 0 to 15. Both integrators take the same code. The code is found at 27 C as the one whose
+first-integrator RC lies nearest T = 6.25 ns.
+
+Production trim procedure
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+PRODUCTION_TRIM
+
+Results
+-------
+
+RESULTS_DATASHEET
