@@ -108,8 +108,9 @@ let tramp = 49.125*tper
 let slope = 0.42/(192*tper)
 let te = t0 + tper*floor((tc - t0)/tper)
 let th = -0.21 + slope*(te - tramp) - slope*tper/2
+* the ladder sets the thresholds at 0.81 of (2i - 8)/7 FS/4 (loop refit)
 let idx = vector(7)
-let ideal = 0.2*(2*idx - 6)/7
+let ideal = 0.81*0.2*(2*idx - 6)/7
 let err = th - ideal
 let gain = (ideal[6] - ideal[0])/(th[6] - th[0])
 let offset_mv = 1e3*vecmax(abs(err))

@@ -94,7 +94,28 @@ first-integrator RC lies nearest T = 6.25 ns.
 Production trim procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-PRODUCTION_TRIM
+The trim is measured through the test bus at 27 C, after wake-up, with tmode high. In this mode
+the sequencer keeps both DACs off and the second integrator in reset, and atp and atn carry the first
+integrator's output. The procedure is:
+
+1. Hold pd high, set tmode high and trim to 7, and apply a differential DC input of 0.1 V.
+2. Release pd. The integrators leave reset 96 cycles later (0.6 us at 160 MHz), and x1 starts to
+   ramp.
+3. Sample atp - atn at 2 ns and 18 ns after the release of the reset and take the slope S.
+4. The output ramp gives the effective time constant tau_ramp = 0.1 V / |S|. The integrator's
+   finite bandwidth makes it longer than RC by a fixed ratio, 1.072 at the typical corner, so
+   RC = tau_ramp / 1.072.
+5. Because C = C_nom (0.80 + 0.03 code), the code that brings RC to 6.25 ns is the nearest whole
+   number to (0.80 + 0.21) (6.25 ns / RC) / 0.03 - 0.80 / 0.03, clipped to 0 to 15.
+6. Program that code, repeat steps 1 to 4 once to confirm RC within 5% of 6.25 ns, then set tmode
+   low and pulse pd.
+
+The second integrator takes the same code, because R2 and C2 are built from the same resistor and
+capacitor types as R1 and C1.
+
+The trim bench (``scripts/trim_bench.py``) runs this search on the two integrators at block level,
+reading RC across the capacitor and the resistor. The procedure through tmode and the test bus has
+not been simulated on the whole macro.
 
 Results
 -------

@@ -67,12 +67,24 @@ DC bench drove half the input
    quarter of full scale in all (0.8 V differential). The loop itself balanced exactly at that
    input. The deck now applies 0.4 V times dcin to each side.
 
-Loop oscillated with the comparator's clock switches above the input pairs
-   A comparator with its clock switches between the input pairs and the latch, and the pair sources
-   on vssa, left the pairs in triode during reset. The sine run at typical then swung x1 to 1.18 FS
-   and x2 to 1.08 FS, used every code in a limit cycle and gave 47.2 dB. A 1.2 us run of the same
-   loop with the clocked-tail comparator kept x1 under 0.33 FS and x2 under 0.65 FS. The
-   clocked-tail StrongARM is back in place.
+Comparator kickback against the loop
+   With a clocked tail, the pair sources float up to about 0.25 V during reset and pull qp, qn and
+   the ladder taps down by about 0.26 V at each rising clock edge, mostly in common mode. Moving the
+   clock switches above the pairs kept the sources on vssa and cut the kickback to about 15 mV in a
+   single-comparator test. In the loop it did harm: the pairs sat in triode during reset and loaded
+   the summing node, the sine run at typical swung x1 to 1.18 FS and x2 to 1.08 FS in a limit cycle
+   over every code and gave 47.2 dB, and the offset sigma rose from 9.5 to 16 mV in a 30-seed run.
+   A 1.2 us run of the loop with the clocked-tail comparator kept x1 under 0.33 FS and x2 under
+   0.65 FS, so the clocked tail is back. Its offset sigma of 9.5 mV is still above the 8 mV target.
+
+Comparator decision time at slow
+   Minimum-length devices are much weaker at ss and -40 C because of the short-channel threshold rise
+   (0.525 V at L = 0.13 um against 0.36 V at 0.5 um). L = 0.3 um on the latch NMOS brought the
+   decision to 0.47 ns at 5 mV in the flash bench at slow.
+
+Output latch hysteresis
+   With the StrongARM outputs on the upper NMOS of the NAND latch, the load depended on the stored
+   state and decisions stuck. The outputs now drive the lower NMOS.
 
 Timestep too small with loose tolerances
    With reltol = 1e-3 the wake run at typical and the dc runs at slow and fast stopped with
