@@ -80,7 +80,8 @@ Comparator kickback against the loop
 Comparator decision time at slow
    Minimum-length devices are much weaker at ss and -40 C because of the short-channel threshold rise
    (0.525 V at L = 0.13 um against 0.36 V at 0.5 um). L = 0.3 um on the latch NMOS brought the
-   decision to 0.47 ns at 5 mV in the flash bench at slow.
+   decision to 0.49 ns at 5 mV in a single-comparator run at slow. That run used the version with the
+   clock switches above the pairs; the clocked-tail version's decision time at slow has not been run.
 
 Output latch hysteresis
    With the StrongARM outputs on the upper NMOS of the NAND latch, the load depended on the stored
