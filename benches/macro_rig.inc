@@ -30,5 +30,7 @@ cc2 code2 0 20f
 cvalid valid 0 20f
 
 * The operating point at slow converges only from the balanced state, so the integrators, their
-* virtual grounds and the summing node start at the common mode.
+* virtual grounds and the summing node start at the common mode. In power-down many nodes float,
+* and the operating point converges only with a 1 Tohm path from every node to ground.
+.option rshunt=1e12
 .nodeset v(xdut.xcore.o1p)=0.6 v(xdut.xcore.o1n)=0.6 v(xdut.xcore.o2p)=0.6 v(xdut.xcore.o2n)=0.6 v(xdut.xcore.vgp)=0.6 v(xdut.xcore.vgn)=0.6 v(xdut.xcore.vgp2)=0.6 v(xdut.xcore.vgn2)=0.6 v(xdut.xcore.qp)=0.6 v(xdut.xcore.qn)=0.6

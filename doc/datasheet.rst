@@ -120,4 +120,8 @@ not been simulated on the whole macro.
 Results
 -------
 
-RESULTS_DATASHEET
+The results are kept in one table, in the README's Results section, with the run that made each
+figure. At typical the macro converts a -6 dBFS sine at 55.5 dB SNDR over 1024 codes with 1.62 mW
+from both supplies and the reference, tracks DC inputs of -0.5 and +0.5 FS within 0.45% of full
+scale at every corner, and wakes to valid in 0.81 us. Its power-down current is 13.6 uA at fast and
+85 C, above the 10 uA limit.

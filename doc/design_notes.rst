@@ -97,3 +97,52 @@ Operating point at slow
    At slow the operating point of oriel_core failed through gmin and source stepping and through
    ngspice's transient fallback. A nodeset of the integrator outputs, virtual grounds and summing
    node at 0.6 V lets the fallback converge.
+
+Power-down current over the limit
+   The pd run at fast and 85 C drew 13.6 uA, 12.9 uA of it from vdda. A run with a separate vdda
+   source on each block put 7.6 uA in integ1 and 4.2 uA in integ2, against 0.44 uA in the bias and
+   0.37 uA in the flash. Pulling the integrators' bias inputs to vssa in power-down did not change
+   it (7.6 and 4.2 uA), so the current runs through OTA devices that are not biased from ib when
+   their bias is off: the second stage and the mirrors whose gates float in power-down. The
+   integrators need a power-down input of their own that parks those gates. Until then pd_current
+   stays open.
+
+Loop refit
+   The loop parameters were measured at typical and refitted with ``make refit``:
+
+   ==========================================  =========  ==========================================
+   Input                                       Value      Run
+   ==========================================  =========  ==========================================
+   integ1 time constant from the output ramp    6.799 ns   trim bench, typ, code 7
+   integ2 time constant from the output ramp    13.234 ns  trim bench, typ, code 7
+   integ1 lag, 1/(2 pi UGB)                     0.479 ns   ota1_loop, typ, 332.5 MHz
+   integ2 lag, 1/(2 pi UGB)                     0.864 ns   ota2_loop, typ, 184.1 MHz
+   summing node pole                            1.064 ns   loop_params, typ
+   loop delay, sampling edge to DAC current     3.455 ns   loop_params, typ
+   ==========================================  =========  ==========================================
+
+   The fit gives a1 = 2.626, a2 = 2.311 and k0 = 1.555, with the sampled response within 0.05 of
+   h[n] = n + 1 for n = 1 to 12. At a 4 kohm node this is Ra = 7.52 kohm, Rb = 8.55 kohm,
+   thresholds at 0.81 of their first values (ladder segments of 2.31 kohm) and a dac0 unit of
+   4.5 uA. The loop parameters were measured with the comparator whose clock switches sat above
+   the input pairs, which loads the summing node more than the clocked-tail comparator now in
+   place.
+
+   loop_params was run again at typical with the clocked-tail comparator. It gave a node pole of
+   0.542 ns and a loop delay of 3.363 ns, and the fit then gives a1 = 2.543, a2 = 2.304 and
+   k0 = 1.277 (residual 0.003): Ra = 7.62 kohm, Rb = 8.42 kohm, thresholds at 0.825 and a dac0 unit
+   of 3.76 uA. These values are not applied yet. The sine run at typical met its row with the first
+   fit in place, and the second set waits for the model, which can compare both over 16384 codes.
+
+Simulation cost
+   oriel_core holds 535 MOS devices: integ1 60, integ2 54, bias 50, dac 56, dac0 56, ladder 2,
+   seven comparators 133, seven retiming latches 112 (four kit NAND2 each) and clkgen 12. That is
+   over the 500 planned. On 32-cycle runs of the sine deck at typical, the transient took 2.45 CPU-s
+   per clock at reltol = 1e-3, 2.05 with trtol = 20 added, and 3.5 at reltol = 1e-4 with trtol = 20,
+   about 80 timepoints a clock at 4 Newton iterations each and 7.7 ms per iteration. The 64-cycle run
+   at slow that the plan asks for has not been run. In the signoff run of commit dcfe51b the sine
+   deck (1090 clocks at typical) took 66 minutes, 3.6 s per clock, and the wake deck at fast (oriel
+   with the logic as kit cells, 336 clocks) took 55 minutes, 9.9 s per clock. That run's spec check
+   took 4631 s, so CI takes about 80 minutes on 8 cores, over the 30 minutes aimed at. The 1.5 CPU-s
+   per clock target is not met. Fewer devices (dac0 without cascodes, a smaller retiming latch) are
+   the next step.

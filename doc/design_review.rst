@@ -20,72 +20,79 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        past the supply. Clipping costs over 20 dB and no DC row sees it.
      - high
      - tau2 = 2T (R2 = 40 kohm), a2 = 2, Ra = Rb = 8 kohm.
-     - The sine bench prints x1_peak_fs and x2_peak_fs.
+     - The sine bench prints x1_peak_fs and x2_peak_fs: 0.32 and 0.70 FS at typical in the signoff
+       run of commit dcfe51b. The model's output limits are not built yet.
    * - R2
      - At fast and 85 C a free-running clock into the synchroniser and clock buffers draws 10 to
        16 uA in power-down.
      - high
      - The first gate on clk is a NAND with pd_n (clkgen), and the synchroniser is clocked after it
        and cleared by pd.
-     - pd bench, row pd_current at fast.
+     - pd bench, row pd_current at fast: 13.6 uA, not met. The clock gate works (vddd draws
+       0.7 uA), and the excess is the integrators' power-down leakage (design notes).
    * - R3
      - A ladder hung from vref has no tap above 0.6 V, so the reference pairs run at a lower
        common mode than the signal pairs and the quantizer gain rises past the loop's limit of 4/3.
      - high
      - Floating rppd ladder fed by a source and a sink mirrored from the replica loop, centred on
        vref.
-     - flash bench, own row flash_gain (0.8 to 1.2).
+     - The flash bench prints the effective gain, but it has not been run on the current comparator
+       and ladder, and the row that gates it is not written yet. Both are listed as open.
    * - R4
      - UGB follows 1/(RC) of rppd and cmim, so 250 MHz at typical is under 210 MHz at slow.
      - high
      - Design integ1 for at least 240 MHz at slow and 60 deg at fast.
-     - ota1_loop, rows ota1_ugb and ota1_pm.
+     - ota1_loop, rows ota1_ugb and ota1_pm: 266 MHz and 65.5 deg at slow, on the schematic. The
+       extracted run waits for the layout.
    * - R5
      - A loop bench without the next stage reads the phase margin high.
      - medium
      - ota1_loop loads integ1 with integ2 and the summing network, ota2_loop loads integ2 with the
        summing network and the comparator inputs.
-     - ota1_loop and ota2_loop.
+     - ota1_loop and ota2_loop, run at every corner.
    * - R6
      - With tau2 = T/2 the second OTA's gain error and delay cost about 1 dB of SNDR at slow.
      - medium
      - tau2 = 2T, and the summing weights and the direct path are refitted from measured
        integrator responses.
-     - scripts/loop_fit.py with the inputs recorded in the design notes, then sndr_model.
+     - ``make refit`` with the inputs recorded in the design notes. sndr_model is not built yet.
    * - R7
      - DAC units sized for 0.1% put tens of pF on the bias lines, which a 23 uA branch charges in
        0.7 to 2.5 us.
      - high
      - Units sized for 0.2%, a fast-charge branch for the first 16 cycles, and the settle count
        taken from the slow-corner transient with 30% margin.
-     - bias_start, loaded by both DACs and the ladder.
+     - bias_start, loaded by both DACs and the ladder: 458 ns at slow. The wake bench does not print
+       the DAC unit current at valid yet.
    * - R8
      - With the sequencer as RTL in the analog run, the wake time is true by construction and the
        asynchronous release is ideal.
      - medium
      - The wake and pd benches simulate the synthesised kit-cell netlist, and pd is released in
        the middle of a high clock phase.
-     - wake and pd benches, rows wake_valid, wake_mean and pd_current.
+     - wake and pd benches, rows wake_valid, wake_mean and pd_current. The eight-phase sweep is not
+       written yet.
    * - R9
      - A 1024-code record of an ideal loop spreads by several dB with input phase and window, so a
        56 dB bar fails good loops.
      - medium
      - Hann window, signal bins 6 to 8, noise bins 2 to 5 and 9 to 32. The transistor row is
        55 dB at typical and the binding SNDR rows are the model's over 16384 codes.
-     - tests/test_measure.py (known answers), tran_sndr_typ.
+     - tests/test_measure.py (known answers), tran_sndr_typ: 55.5 dB at typical.
    * - R10
      - 740 MOS in the core at 2.2 to 3 CPU-s per clock put CI past its time.
      - medium
      - At most 500 MOS and 1.5 CPU-s per clock in oriel_core, sine at typical only, faults aimed at
        short benches.
-     - 64-cycle run at slow, recorded in the design notes with CI's wall time.
+     - Recorded in the design notes: 535 MOS, 3.6 s per clock in the sine run at typical, about 80
+       minutes of CI. Not met, and the 64-cycle run at slow is not run.
    * - S1
      - The code pins are simulated on transistors only at zero input, where inverted or permuted
        code bits keep the mean at mid-scale.
      - high
      - The wake bench steps the input to +0.5 FS after the 64 zero-input codes and decodes the
        code pins.
-     - wake bench, own row code_pins.
+     - wake bench, own row code_pins: 0.00% at fast.
    * - S2
      - Powering up with pd low leaves the synchroniser and counter in arbitrary states, so valid
        can rise before the bias has settled, or the macro can stay dark.

@@ -26,7 +26,33 @@ prototype's sampled loop response (excess-loop-delay compensation).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor-level schematics with estimated wire loads. None is from
+an extracted layout yet, and the real-number model is not built yet, so the binding SNDR rows are
+open. The runs are the `signoff run` of commit dcfe51b (corners typ, slow and fast), except where a
+row names another run.
+
+| Figure | typ | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| SNDR, -6 dBFS, 1024 codes, Hann | 55.5 dB | | | at least 55 dB at typ | sine |
+| total power, supplies and reference | 1.62 mW | | | at most 6 mW at typ | sine |
+| x1 and x2 peaks | 0.32 and 0.70 FS | | | | sine |
+| mean-code error at -0.5 and +0.5 FS | 0.00% | 0.00% | 0.45% | within 1% | dc |
+| wake-up to valid | 0.806 us | WAKE_SLOW_VALID | 0.805 us | at most 1.5 us | wake |
+| mean of 64 codes after valid, zero input | 0.00% | WAKE_SLOW_MEAN | 0.00% | within 2% | wake |
+| mean of 64 codes from the pins at +0.5 FS | 0.00% | WAKE_SLOW_STEP | 0.00% | within 2% (own row) | wake |
+| power-down current, clock running | | | 13.6 uA | at most 10 uA at fast | pd, open |
+| RC error after trim at 27 C, integ1 and integ2 | 1.48%, 1.12% | -0.18%, -0.57% | 0.45%, 0.20% | within 5% | trim |
+| trim code | 7 | 1 | 14 | | trim |
+| OTA1 loop UGB and phase margin | 332 MHz, 64.9 deg | 266 MHz, 65.5 deg | 408 MHz, 65.4 deg | 210 MHz, 55 deg, extracted | ota1_loop |
+| OTA1 common-mode loop phase margin | 67.7 deg | 68.6 deg | 66.0 deg | 55 deg | ota1_loop |
+| OTA2 loop phase margin, common mode | 74.6, 65.7 deg | 73.6, 66.2 deg | 75.4, 64.6 deg | 55 deg | ota2_loop |
+| replica loop phase margin | 74.3 deg | 72.1 deg | 75.8 deg | 55 deg | replica_loop |
+| bias and DAC start-up to 1% | 429 ns | 458 ns | 424 ns | at most 500 ns | bias_start |
+
+The wake rows at typ and slow did not run in that run, because the operating point in power-down
+failed. With a 1 Tohm path from every node to ground in the wake and pd benches, the wake bench was
+run again at typ and slow with `signoff sim` on the next commit, and those two columns come from
+that run.
 
 ## Commands
 
