@@ -37,9 +37,9 @@ row names another run.
 | total power, supplies and reference | 1.62 mW | | | at most 6 mW at typ | sine |
 | x1 and x2 peaks | 0.32 and 0.70 FS | | | | sine |
 | mean-code error at -0.5 and +0.5 FS | 0.00% | 0.00% | 0.45% | within 1% | dc |
-| wake-up to valid | 0.806 us | WAKE_SLOW_VALID | 0.805 us | at most 1.5 us | wake |
-| mean of 64 codes after valid, zero input | 0.00% | WAKE_SLOW_MEAN | 0.00% | within 2% | wake |
-| mean of 64 codes from the pins at +0.5 FS | 0.00% | WAKE_SLOW_STEP | 0.00% | within 2% (own row) | wake |
+| wake-up to valid | 0.806 us | 0.806 us | 0.805 us | at most 1.5 us | wake |
+| mean of 64 codes after valid, zero input | 0.00% | 0.00% | 0.00% | within 2% | wake |
+| mean of 64 codes from the pins at +0.5 FS | 0.00% | 0.00% | 0.00% | within 2% (own row) | wake |
 | power-down current, clock running | | | 13.6 uA | at most 10 uA at fast | pd, open |
 | RC error after trim at 27 C, integ1 and integ2 | 1.48%, 1.12% | -0.18%, -0.57% | 0.45%, 0.20% | within 5% | trim |
 | trim code | 7 | 1 | 14 | | trim |
@@ -51,8 +51,13 @@ row names another run.
 
 The wake rows at typ and slow did not run in that run, because the operating point in power-down
 failed. With a 1 Tohm path from every node to ground in the wake and pd benches, the wake bench was
-run again at typ and slow with `signoff sim` on the next commit, and those two columns come from
+run again at typ and slow with `signoff sim` on commit 7e1f1c3, and those two columns come from
 that run.
+
+The control logic `oriel_ctrl` maps to 59 kit cells with Yosys (`make logic`), against a plan of at
+most 60. The datasheet is `doc/datasheet.rst`, the design failures and the loop refit are in
+`doc/design_notes.rst`, and the review findings with the runs that cover them are in
+`doc/design_review.rst`.
 
 ## Commands
 
