@@ -11,8 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-PERIOD = 6.25e-9
-FIRST_RISE = PERIOD / 8
+PERIOD, FIRST_RISE = measure.PERIOD, measure.FIRST_RISE
 RELEASE = 20e-9
 SETTLE = 32
 
@@ -29,10 +28,7 @@ def thermometer_codes(path, count, first_rise=FIRST_RISE, release=RELEASE):
     times, bits = table[:, 0], table[:, 1::2]
     first = int(np.ceil((release - first_rise) / PERIOD))
     samples = first_rise + (first + np.arange(count)) * PERIOD + 7 * PERIOD / 8
-    if samples[-1] > times[-1]:
-        raise ValueError(f"{path}: the run ends at {times[-1]:.4g} s, before the last sample")
-    high = np.column_stack([np.interp(samples, times, bits[:, column]) for column in range(7)]) > bits.max() / 2
-    return high.sum(axis=1)
+    return measure.sample_high(times, bits, samples, bits.max() / 2).sum(axis=1)
 
 
 def main(argv=None):

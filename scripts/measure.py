@@ -6,6 +6,8 @@ import numpy as np
 
 LEVELS = 7
 RECORD = 1024
+PERIOD = 6.25e-9
+FIRST_RISE = PERIOD / 8
 SIGNAL_BINS = (6, 8)
 NOISE_BINS = ((2, 5), (9, 32))
 
@@ -40,6 +42,14 @@ def spectrum_sndr_db(values, record=RECORD, signal_bins=SIGNAL_BINS, noise_bins=
     if signal <= 0 or noise <= 0:
         raise ValueError("no signal or no noise in the chosen bins")
     return 10 * math.log10(signal / noise)
+
+
+def sample_high(times, columns, samples, threshold):
+    """Which columns lie above the threshold at each sample time, interpolated between timepoints."""
+    samples = np.asarray(samples, dtype=float)
+    if samples[-1] > times[-1]:
+        raise ValueError(f"the run ends at {times[-1]:.4g} s, before the last sample")
+    return np.column_stack([np.interp(samples, times, columns[:, column]) for column in range(columns.shape[1])]) > threshold
 
 
 def dc_error_pct(codes, dcin):

@@ -10,8 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-PERIOD = 6.25e-9
-FIRST_RISE = PERIOD / 8
+PERIOD, FIRST_RISE = measure.PERIOD, measure.FIRST_RISE
 RELEASE = FIRST_RISE + 32 * PERIOD + PERIOD / 4
 STEP, STEP_DCIN = 1.5e-6, 0.5
 AFTER_VALID, SETTLE, AFTER_STEP = 64, 32, 64
@@ -27,10 +26,7 @@ def read_pins(path):
 def pin_codes(times, pins, cycles, supply):
     """Codes on the pins half a period after each rising edge of the given cycles."""
     samples = FIRST_RISE + np.asarray(cycles) * PERIOD + PERIOD / 2
-    if samples[-1] > times[-1]:
-        raise ValueError(f"the run ends at {times[-1]:.4g} s, before the last sample")
-    bits = np.column_stack([np.interp(samples, times, pins[:, column]) > supply / 2 for column in range(3)])
-    return bits @ np.array([1, 2, 4])
+    return measure.sample_high(times, pins, samples, supply / 2) @ np.array([1, 2, 4])
 
 
 def valid_time(times, valid, supply):
