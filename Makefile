@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG := signoff/oriel.toml
 MAX_CTRL_CELLS := 60
 
-.PHONY: all setup build netlists logic test unit signoff refit clean
+.PHONY: all setup build netlists logic test unit signoff refit plots clean
 
 all: setup build
 	signoff sim $(CONFIG) sine --corner typ
@@ -48,6 +48,12 @@ signoff: build
 
 refit:
 	python3 scripts/loop_fit.py doc/loop_fit_typ.json
+
+# the spectrum of the last signoff run's sine codes, for the datasheet
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	python3 scripts/plot_spectrum.py build/signoff/oriel/spec/sine/typ/codes.txt doc/plots/spectrum_typ.png \
+	  --title "sine at typ, transistors,"
 
 clean:
 	rm -rf build

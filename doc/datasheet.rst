@@ -125,3 +125,8 @@ figure. At typical the macro converts a -6 dBFS sine at 55.5 dB SNDR over 1024 c
 from both supplies and the reference, tracks DC inputs of -0.5 and +0.5 FS within 0.45% of full
 scale at every corner, and wakes to valid in 0.81 us. Its power-down current is 13.6 uA at fast and
 85 C, above the 10 uA limit.
+
+.. figure:: plots/spectrum_typ.png
+
+   Output spectrum of the sine run at typical, 1024 codes with a Hann window, from the signoff run
+   of commit dcfe51b (``make plots`` after a signoff run draws it again).
