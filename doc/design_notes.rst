@@ -102,9 +102,11 @@ Power-down current over the limit
    The pd run at fast and 85 C drew 13.6 uA, 12.9 uA of it from vdda. A run with a separate vdda
    source on each block put 7.6 uA in integ1 and 4.2 uA in integ2, against 0.44 uA in the bias and
    0.37 uA in the flash. Pulling the integrators' bias inputs to vssa in power-down did not change
-   it (7.6 and 4.2 uA), so the current runs through OTA devices that are not biased from ib when
-   their bias is off: the second stage and the mirrors whose gates float in power-down. The
-   integrators need a power-down input of their own that parks those gates. Until then pd_current
+   it (7.6 and 4.2 uA). A further run with a 0 V source in every supply-side branch of integ1 put
+   3.18 uA in each second-stage PMOS (24 um / 0.2 um) and 2.68 uA in each second-stage NMOS load,
+   with 0.9 uA in the tail: the first-stage outputs and the load mirror's gate float to levels that
+   leave the second stage half on. The integrators need a power-down input of their own that parks
+   those gates (first-stage outputs to vdda, the load mirror's gate to vssa). Until then pd_current
    stays open.
 
 Loop refit
