@@ -39,6 +39,9 @@ def main(argv=None):
     if args.bench == "sine":
         codes = thermometer_codes(folder / "thermometer.txt", SETTLE + measure.RECORD)
         print(f"sndr_db = {measure.sndr_db(codes):.3f}")
+        levels = measure.level(codes)
+        print(f"h2_dbc = {measure.harmonic_dbc(levels, 2):.2f}")
+        print(f"h3_dbc = {measure.harmonic_dbc(levels, 3):.2f}")
     else:
         codes = thermometer_codes(folder / "thermometer.txt", SETTLE + 128)
         print(f"err_pct = {measure.dc_error_pct(codes[SETTLE:], float(os.environ['SIGNOFF_DCIN'])):.4f}")

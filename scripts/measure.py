@@ -44,6 +44,22 @@ def spectrum_sndr_db(values, record=RECORD, signal_bins=SIGNAL_BINS, noise_bins=
     return 10 * math.log10(signal / noise)
 
 
+def harmonic_dbc(values, order, record=RECORD, signal_bins=SIGNAL_BINS):
+    """Power of a harmonic of the tone in the signal bins, against the tone, with a Hann window."""
+    values = np.asarray(values, dtype=float)
+    if order < 2 or not np.all(np.isfinite(values)) or values.size < record:
+        raise ValueError("a harmonic order of 2 or more and a whole record of numbers are needed")
+    values = values[-record:]
+    window = np.hanning(record + 1)[:-1]
+    power = np.abs(np.fft.rfft(values * window)) ** 2
+    low, high = signal_bins
+    signal = power[low:high + 1].sum()
+    centre = order * (low + high) // 2
+    if centre + 1 >= power.size or signal <= 0:
+        raise ValueError(f"harmonic {order} lies outside the spectrum, or there is no tone")
+    return 10 * math.log10(power[centre - 1:centre + 2].sum() / signal)
+
+
 def sample_high(times, columns, samples, threshold):
     """Which columns lie above the threshold at each sample time, interpolated between timepoints."""
     samples = np.asarray(samples, dtype=float)

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 PERIOD, FIRST_RISE = measure.PERIOD, measure.FIRST_RISE
-RELEASE = FIRST_RISE + 32 * PERIOD + PERIOD / 4
-STEP, STEP_DCIN = 1.5e-6, 0.5
+RELEASE = FIRST_RISE + 4 * PERIOD + PERIOD / 4
+STEP, STEP_DCIN = 1.26e-6, 0.5
 AFTER_VALID, SETTLE, AFTER_STEP = 64, 32, 64
 
 

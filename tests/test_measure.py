@@ -71,6 +71,23 @@ def ideal_loop(inputs):
     return codes
 
 
+def test_harmonics_by_order_and_size():
+    phase = 2 * np.pi * 7 * np.arange(1024) / 1024
+    values = 0.5 * np.sin(phase + 0.3) + 0.005 * np.sin(3 * phase) + 0.0005 * np.sin(2 * phase + 1)
+    assert measure.harmonic_dbc(values, 3) == pytest.approx(-40.0, abs=0.2)
+    assert measure.harmonic_dbc(values, 2) == pytest.approx(-60.0, abs=0.2)
+
+
+def test_harmonics_refuse_short_garbled_or_first_order():
+    values = quantized_sine(0.5)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(values[:500], 3)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(np.where(np.arange(1024) == 9, np.nan, values), 3)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(values, 1)
+
+
 def test_sndr_refuses_short_or_garbled_records():
     with pytest.raises(ValueError):
         measure.sndr_db([3] * 100)

@@ -1,0 +1,26 @@
+* supplies, and the reference through its source resistance
+vsa vdda 0 {vdd}
+vsd vddd 0 {vdd}
+vref vref_s 0 0.6
+rref vref_s vref 50
+cref vref 0 100p
+
+* clock with 50 ps edges, first rise at period/8, into the pin's wire and pad capacitance
+vclk clk_s 0 pulse(0 {vdd} {period/8-25p} 50p 50p {period/2-50p} {period})
+rclk clk_s clk 50
+cclk clk 0 50f
+
+* input source resistance
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* trim code for this corner's passives
+.include trim_code.inc
+vt0 trim0 0 {b0*vdd}
+vt1 trim1 0 {b1*vdd}
+vt2 trim2 0 {b2*vdd}
+vt3 trim3 0 {b3*vdd}
+
+* Unselected trim capacitors and nodes that power-down leaves open have no DC path, so every node
+* gets 1 Tohm to ground for the operating point.
+.option rshunt=1e12
