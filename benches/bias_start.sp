@@ -1,77 +1,98 @@
-bias start-up from a supply ramp and from power-down
+bias start-up from a supply ramp and from power-down, loaded as in the core
+.include trim_code.inc
 
-.subckt rig sup en fc vr ib1 dp dn ibias
-rs sup vddb 1
-vsup vddb vbias 0
+.subckt rig sup en fc rst vr inp inn dp dn
+rs sup vdda 1
+vsup vdda vbias 0
 rvr vr vref 100
 cvr vref 0 100p
+
+* bias and everything on its lines
 xb vbias 0 vref en fc en ib1 ib2 dbp dbpc dbnc dbn rp rp bias
-xl2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xd sup 0 dbp dbpc dbnc dbn sup sup sup sup 0 0 0 0 0 0 0 sup sup sup dp dn dac
-xd0 sup 0 dbp dbpc dbnc dbn sup sup sup sup 0 0 0 0 0 0 0 sup sup sup d0p d0n dac0
-xlad sup 0 vref dbp dbn tp3 tp2 tp1 tm1 tm2 tm3 ladder
-vcm cm 0 0.6
-rdp dp cm 10
-rdn dn cm 10
-rd0p d0p cm 10
-rd0n d0n cm 10
+xd vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda dp dn dac
+xd0 vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda qp qn dac0
+xlad vdda 0 vref dbp dbn tp3 tp2 tp1 tm1 tm2 tm3 ladder
+
+* integrators held in reset, the dac on the first one's virtual grounds
+vmp dp vgp 0
+vmn dn vgn 0
+xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atn atp vdda 0 integ1
+xint2 o1n o1p o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst vdda 0 integ2
+xsum o1n o1p o2n o2p qp qn 0 sumnet
+catp atp 0 1p
+catn atn 0 1p
+
+vt0 trim0 0 pwl(0 0 100n {b0*vdd})
+vt1 trim1 0 pwl(0 0 100n {b1*vdd})
+vt2 trim2 0 pwl(0 0 100n {b2*vdd})
+vt3 trim3 0 pwl(0 0 100n {b3*vdd})
 .ends
 
 vr vr 0 0.6
+vin in 0 0.6
+rinp in inp 50
+rinn in inn 50
 
-* case a: supply ramp, enable follows the supply
-vsa supa 0 pwl(0 0 100n {vdd})
-rea supa ena 1k
-vfa fca 0 pwl(0 0 100n {vdd} 200n {vdd} 200.05n 0)
-xa supa ena fca vr iba dpa dna ibiasa rig
-vmia iba ibma 0
-xla ibma ibma 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* supply ramp with enable and reset following it, then power-down from 650 ns to 800 ns;
+* fast charge follows the sequencer, from the clock after the release for 16 cycles
+vsup sup 0 pwl(0 0 100n {vdd})
+ven en_s 0 pwl(0 0 100n {vdd} 650n {vdd} 650.05n 0 800n 0 800.05n {vdd})
+vfc fc_s 0 pwl(0 0 100n {vdd} 200n {vdd} 200.05n 0 806.25n 0 806.3n {vdd} 906.25n {vdd} 906.3n 0)
+ren en_s en 1k
+rfc fc_s fc 1k
+xa sup en fc sup vr inp inn dp dn rig
 
-* case b: power-down for 200 ns, then fast charge for 100 ns
-vsb supb 0 {vdd}
-veb enb 0 pwl(0 0 200n 0 200.05n {vdd})
-vfb fcb 0 pwl(0 0 200n 0 200.05n {vdd} 300n {vdd} 300.05n 0)
-xb supb enb fcb vr ibb dpb dnb ibiasb rig
-vmib ibb ibmb 0
-xlb ibmb ibmb 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* with the supply at 0 V every node is held only by leakage, which gives the operating point no reference
+.option rshunt=1e11
 
 .control
-save vmia#branch vmib#branch dpa dna dpb dnb v.xb.vsup#branch
-tran 0.5n 1.5u
+save v.xa.vmp#branch v.xa.vmn#branch v.xa.vsup#branch
+save @n.xa.xint1.xmt.nsg13_lv_nmos[ids] @n.xa.xint2.xmt.nsg13_lv_nmos[ids]
+tran 0.5n 1.7u
 
-* unit current: (current into outp - current into outn) / 2 with four bits high
-let iua = (v(dna) - v(dpa))/20
-let iub = (v(dnb) - v(dpb))/20
-let iba = vmia#branch
-let ibb = vmib#branch
-let n = length(iua) - 1
+* dac unit: half the difference of the currents into the virtual grounds, four units high and three low
+let iu = (v.xa.vmn#branch - v.xa.vmp#branch)/2
+let tail1 = @n.xa.xint1.xmt.nsg13_lv_nmos[ids]
+let tail2 = @n.xa.xint2.xmt.nsg13_lv_nmos[ids]
+let n = length(iu) - 1
 
-let erra = abs(iba/iba[n] - 1)
-let errb = abs(ibb/ibb[n] - 1)
-let errc = abs(iua/iua[n] - 1)
-let errd = abs(iub/iub[n] - 1)
-meas tran tiba when erra=0.01 cross=last
-meas tran tibb when errb=0.01 cross=last
-meas tran tiua when errc=0.01 cross=last
-meas tran tiub when errd=0.01 cross=last
+* errors against the final value, each kept to its own window
+let inramp = time lt 650e-9
+let afterpd = time gt 800e-9
+let eu = abs(iu/iu[n] - 1)
+let e1 = abs(tail1/tail1[n] - 1)
+let e2 = abs(tail2/tail2[n] - 1)
+let eua = eu*inramp
+let e1a = e1*inramp
+let e2a = e2*inramp
+let eub = eu*afterpd
+let e1b = e1*afterpd
+let e2b = e2*afterpd
+meas tran tua when eua=0.01 cross=last
+meas tran t1a when e1a=0.01 cross=last
+meas tran t2a when e2a=0.01 cross=last
+meas tran tub when eub=0.01 cross=last
+meas tran t1b when e1b=0.01 cross=last
+meas tran t2b when e2b=0.01 cross=last
 
-* case a counts from the start of the ramp, case b from the release
-let ta = tiba
-if tiua > ta
-  let ta = tiua
+* the ramp counts from its start, power-down from the release
+let ramp_dac_ns = tua*1e9
+let ramp_tail1_ns = t1a*1e9
+let ramp_tail2_ns = t2a*1e9
+let pd_dac_ns = tub*1e9 - 800
+let pd_tail1_ns = t1b*1e9 - 800
+let pd_tail2_ns = t2b*1e9 - 800
+let start_ns = ramp_dac_ns
+foreach name ramp_tail1_ns ramp_tail2_ns pd_dac_ns pd_tail1_ns pd_tail2_ns
+  if $name > start_ns
+    let start_ns = $name
+  end
 end
-let tb = tibb
-if tiub > tb
-  let tb = tiub
-end
-let tb = tb - 200e-9
-let start_ns = ta*1e9
-if tb*1e9 > start_ns
-  let start_ns = tb*1e9
-end
-let iu_ua = iub[n]*1e6
-let ib_ua = ibb[n]*1e6
-let idd_ua = v.xb.vsup#branch[n]*1e6
-print start_ns iu_ua ib_ua idd_ua
+let iu_ua = iu[n]*1e6
+let tail1_ua = tail1[n]*1e6
+let tail2_ua = tail2[n]*1e6
+let idd_ua = v.xa.vsup#branch[n]*1e6
+print ramp_dac_ns ramp_tail1_ns ramp_tail2_ns pd_dac_ns pd_tail1_ns pd_tail2_ns start_ns
+print iu_ua tail1_ua tail2_ua idd_ua
 .endc
 .end

@@ -16,8 +16,10 @@ T {dbn generator: eight source units into eight sink units (cascoded diode)} -20
 T {eight units keep the dbn line (about 15 pF) at a time constant near 65 ns} -20 2000 0 0 0.3 0.3 {}
 T {cascode lines: dbpc about dbp - 0.2 V, dbnc about dbn + 0.25 V} -20 2270 0 0 0.3 0.3 {}
 T {line parking when bias_en or dac_en is low} -20 2570 0 0 0.3 0.3 {}
+T {ib1 and ib2 to vssa in power-down, so every wake starts from the same state} 1180 2570 0 0 0.3 0.3 {}
 T {fast charge: amplifier tail boost and a dbn preset of four sink units} -20 2870 0 0 0.3 0.3 {}
 T {the preset current comes from the core, so it is only close (within 15%), and the dbn diode finishes} -20 2900 0 0 0.3 0.3 {}
+T {wire load: lines across the core to both dacs, the ladder and the integrators} -20 3170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vssa}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=vref}
@@ -291,3 +293,34 @@ C {devices/lab_pin.sym} 1520 2970 0 0 {name=l203 lab=f7}
 C {devices/lab_pin.sym} 1480 3000 0 0 {name=l204 lab=pb}
 C {devices/lab_pin.sym} 1520 3030 0 0 {name=l205 lab=dbn}
 C {devices/lab_pin.sym} 1520 3000 0 0 {name=l206 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=MK5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2670 0 0 {name=lMK5d lab=ib1}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=lMK5g lab=enb}
+C {devices/lab_pin.sym} 1220 2730 0 0 {name=lMK5s lab=vssa}
+C {devices/lab_pin.sym} 1220 2700 0 0 {name=lMK5b lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2700 0 0 {name=MK6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2670 0 0 {name=lMK6d lab=ib2}
+C {devices/lab_pin.sym} 1480 2700 0 0 {name=lMK6g lab=enb}
+C {devices/lab_pin.sym} 1520 2730 0 0 {name=lMK6s lab=vssa}
+C {devices/lab_pin.sym} 1520 2700 0 0 {name=lMK6b lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=Cwdbp model=cparasitic C=60f spiceprefix=X}
+C {devices/lab_pin.sym} 0 3270 0 0 {name=lCwdbpa lab=dbp}
+C {devices/lab_pin.sym} 0 3330 0 0 {name=lCwdbpb lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 120 3300 0 0 {name=Cwdbpc model=cparasitic C=60f spiceprefix=X}
+C {devices/lab_pin.sym} 120 3270 0 0 {name=lCwdbpca lab=dbpc}
+C {devices/lab_pin.sym} 120 3330 0 0 {name=lCwdbpcb lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 240 3300 0 0 {name=Cwdbnc model=cparasitic C=60f spiceprefix=X}
+C {devices/lab_pin.sym} 240 3270 0 0 {name=lCwdbnca lab=dbnc}
+C {devices/lab_pin.sym} 240 3330 0 0 {name=lCwdbncb lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 360 3300 0 0 {name=Cwdbn model=cparasitic C=60f spiceprefix=X}
+C {devices/lab_pin.sym} 360 3270 0 0 {name=lCwdbna lab=dbn}
+C {devices/lab_pin.sym} 360 3330 0 0 {name=lCwdbnb lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 480 3300 0 0 {name=Cwib1 model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 480 3270 0 0 {name=lCwib1a lab=ib1}
+C {devices/lab_pin.sym} 480 3330 0 0 {name=lCwib1b lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 600 3300 0 0 {name=Cwib2 model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 600 3270 0 0 {name=lCwib2a lab=ib2}
+C {devices/lab_pin.sym} 600 3330 0 0 {name=lCwib2b lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 720 3300 0 0 {name=Cwvref model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 720 3270 0 0 {name=lCwvrefa lab=vref}
+C {devices/lab_pin.sym} 720 3330 0 0 {name=lCwvrefb lab=vssa}
