@@ -85,3 +85,23 @@ def pick_trim(taus, nominal):
     if not taus or nominal <= 0 or not all(map(math.isfinite, taus.values())):
         raise ValueError("no time constants to choose from")
     return min(sorted(taus), key=lambda code: abs(taus[code] / nominal - 1))
+
+
+def search_trim(tau_of, nominal, lowest=0, highest=15):
+    """The trim code whose time constant lies nearest the nominal, found by bisection, with the time
+    constants that it simulated. The time constant must rise with the code."""
+    taus = {}
+    below, above = lowest - 1, highest + 1
+    while above - below > 1:
+        code = (below + above) // 2
+        taus[code] = tau_of(code)
+        if not math.isfinite(taus[code]) or taus[code] <= 0:
+            raise ValueError(f"code {code} gave no time constant")
+        if taus[code] < nominal:
+            below = code
+        else:
+            above = code
+    ordered = [taus[code] for code in sorted(taus)]
+    if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise ValueError("the time constant does not rise with the code, so bisection cannot find the nearest")
+    return pick_trim({code: taus[code] for code in (below, above) if code in taus}, nominal), taus

@@ -17,7 +17,6 @@ TAU1, TAU2 = 6.25e-9, 12.5e-9
 RELEASE = 5e-9
 WINDOW = (RELEASE + 2e-9, RELEASE + 18e-9)
 SEARCH_TEMP = 27
-CODES = range(16)
 FAILURE = re.compile(r"(?im)^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted)")
 
 
@@ -51,13 +50,43 @@ def simulate(folder, name, code, temp):
     return taus(o1p, o1n, g1p, g1n) + taus(o2p, o2n, g2p, g2n)
 
 
+def include_code(folder):
+    """The code that the loop and macro benches take from this corner's rppd and cmim."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    deck = folder / "include_code.sp"
+    deck.write_text(f"trim code from the corner's passives\n{header}\n.include {ROOT / 'benches' / 'trim_code.inc'}\n"
+                    "vpick pick 0 {code}\nvratio ratio 0 {trim_ratio}\nrpick pick 0 1k\nrratio ratio 0 1k\n"
+                    ".control\nop\nprint v(pick) v(ratio)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "include_code.log").write_text(done.stdout + done.stderr)
+    found = dict(re.findall(r"(?m)^v\((pick|ratio)\)\s*=\s*(\S+)", done.stdout))
+    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr) or len(found) != 2:
+        raise RuntimeError(f"ngspice failed on {deck}; see include_code.log")
+    return int(round(float(found["pick"]))), float(found["ratio"])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    search = {code: simulate(folder, f"search{code}", code, SEARCH_TEMP)[0] for code in CODES}
-    code = measure.pick_trim(search, TAU1)
-    tau1, ramp1, tau2, ramp2 = simulate(folder, "corner", code, float(os.environ["SIGNOFF_TEMP"]))
-    print("search at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in search.items()))
+    runs = {}
+
+    def search_tau(code):
+        runs[code] = simulate(folder, f"search{code}", code, SEARCH_TEMP)
+        return runs[code][0]
+
+    code, search = measure.search_trim(search_tau, TAU1)
+    if "--full-scan" in sys.argv[1:]:
+        scan = {other: search.get(other) or search_tau(other) for other in range(16)}
+        print("full scan at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in scan.items()))
+        print(f"full_scan_code = {measure.pick_trim(scan, TAU1)}")
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    # at 27 C the search already ran the chosen code
+    tau1, ramp1, tau2, ramp2 = runs[code] if temp == SEARCH_TEMP else simulate(folder, "corner", code, temp)
+    production, ratio = include_code(folder)
+    print("search at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in sorted(search.items())))
     print(f"trim_code = {code}")
+    print(f"include_code = {production}")
+    print(f"code_diff = {production - code}")
+    print(f"passive_ratio = {ratio:.4f}")
     print(f"tau1_ns = {tau1 * 1e9:.4f}")
     print(f"tau2_ns = {tau2 * 1e9:.4f}")
     print(f"ramp1_ns = {ramp1 * 1e9:.4f}")

@@ -132,6 +132,40 @@ def test_pick_trim_nearest_in_both_orders():
         measure.pick_trim({}, 6.25)
 
 
+def linear_taus(start, step):
+    return {code: start + step * code for code in range(16)}
+
+
+def test_search_trim_matches_the_full_scan():
+    for nominal in np.linspace(4.0, 9.0, 101):
+        taus = linear_taus(5.0, 0.19)
+        calls = []
+
+        def tau_of(code):
+            calls.append(code)
+            return taus[code]
+
+        code, seen = measure.search_trim(tau_of, nominal)
+        assert code == measure.pick_trim(taus, nominal)
+        assert len(calls) <= 5 and set(seen) == set(calls)
+
+
+def test_search_trim_known_codes():
+    taus = linear_taus(5.0, 0.19)
+    assert measure.search_trim(taus.get, 6.25)[0] == 7
+    assert measure.search_trim(taus.get, 5.8)[0] == 4
+    assert measure.search_trim(taus.get, 1.0)[0] == 0
+    assert measure.search_trim(taus.get, 20.0)[0] == 15
+
+
+def test_search_trim_refuses_a_falling_or_missing_time_constant():
+    falling = linear_taus(8.0, -0.19)
+    with pytest.raises(ValueError):
+        measure.search_trim(falling.get, 6.25)
+    with pytest.raises(ValueError):
+        measure.search_trim(lambda code: float("nan"), 6.25)
+
+
 def write_thermometer(path, codes_per_cycle, period=6.25e-9, first_rise=6.25e-9 / 8, points=8):
     """Retimed bits that change half a period after each rise, sampled `points` times a cycle."""
     rows = []
