@@ -58,6 +58,8 @@ xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 v
 catp atp 0 1p
 catn atn 0 1p
 
+* the plates of integ1's switched-off trim capacitors are held only by leakage, and the
+* operating point finds no reference for them without a 100 Gohm shunt on every node
 .option rshunt=1e11
 
 .control
