@@ -36,6 +36,15 @@ xsum o1n o1p o2n o2p qp qn 0 sumnet
 catp atp 0 1p
 catn atn 0 1p
 
+* the plates of the switched-off trim capacitors are held only by leakage, and the
+* operating point finds no reference for them without a 100 Gohm shunt on every node
+.option rshunt=1e11
+
+* In reset both integrators also have a latched state with their outputs near 0 V (at -40 C
+* the shunted operating point lands in it), and a nodeset does not survive gmin stepping. The
+* outputs and virtual grounds start at the common mode instead and settle during the reset.
+.ic v(o1p)=0.6 v(o1n)=0.6 v(vgp)=0.6 v(vgn)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(vgp2)=0.6 v(vgn2)=0.6
+
 .save v(o1p) v(o1n) v(vgp) v(vgn) v(o2p) v(o2n) v(vgp2) v(vgn2) v(inp) v(inn)
 .tran 0.1n 25n
 

@@ -18,6 +18,38 @@ RELEASE = 5e-9
 WINDOW = (RELEASE + 2e-9, RELEASE + 18e-9)
 SEARCH_TEMP = 27
 FAILURE = re.compile(r"(?im)^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted)")
+# an operating point found only by ngspice's transient fallback may hold an integrator latched
+FALLBACK = re.compile(r"(?m)^Note: Transient op started")
+
+
+def check_log(text, name):
+    """Raises unless ngspice ran the deck cleanly and found its operating point by itself."""
+    if FAILURE.search(text):
+        raise RuntimeError(f"ngspice failed; see {name}.log")
+    if FALLBACK.search(text):
+        raise RuntimeError(f"the operating point was found only by the transient fallback; see {name}.log")
+
+
+def run_deck(folder, name, text):
+    """Writes and runs one deck in the folder, keeps its log and returns what ngspice printed."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice stopped on {name}.sp; see {name}.log")
+    check_log(done.stdout + done.stderr, name)
+    return done.stdout
+
+
+def read_include_code(text):
+    """The code and passive ratio that the include-code deck printed."""
+    found = dict(re.findall(r"(?m)^v\((pick|ratio)\)\s*=\s*(\S+)", text))
+    if set(found) != {"pick", "ratio"}:
+        raise RuntimeError("the include-code deck printed no code or ratio")
+    pick = float(found["pick"])
+    if pick != round(pick) or not 0 <= pick <= 15:
+        raise RuntimeError(f"the include gave code {pick}, not a whole number from 0 to 15")
+    return int(pick), float(found["ratio"])
 
 
 def simulate(folder, name, code, temp):
@@ -27,12 +59,7 @@ def simulate(folder, name, code, temp):
     header = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
     body = (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)[1]
     body = body.replace(".control", f".param code={code}\n.control", 1).replace("wrdata ramp.txt", f"wrdata {name}.txt")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"trim run {name}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
+    run_deck(folder, name, f"trim run {name}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
     table = np.loadtxt(folder / f"{name}.txt", ndmin=2)
     if table.shape[1] != 20:
         raise RuntimeError(f"{name}.txt: expected 10 pairs of columns")
@@ -53,16 +80,11 @@ def simulate(folder, name, code, temp):
 def include_code(folder):
     """The code that the loop and macro benches take from this corner's rppd and cmim."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    deck = folder / "include_code.sp"
-    deck.write_text(f"trim code from the corner's passives\n{header}\n.include {ROOT / 'benches' / 'trim_code.inc'}\n"
-                    "vpick pick 0 {code}\nvratio ratio 0 {trim_ratio}\nrpick pick 0 1k\nrratio ratio 0 1k\n"
-                    ".control\nop\nprint v(pick) v(ratio)\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "include_code.log").write_text(done.stdout + done.stderr)
-    found = dict(re.findall(r"(?m)^v\((pick|ratio)\)\s*=\s*(\S+)", done.stdout))
-    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr) or len(found) != 2:
-        raise RuntimeError(f"ngspice failed on {deck}; see include_code.log")
-    return int(round(float(found["pick"]))), float(found["ratio"])
+    printed = run_deck(folder, "include_code", f"trim code from the corner's passives\n{header}\n"
+                       f".include {ROOT / 'benches' / 'trim_code.inc'}\n"
+                       "vpick pick 0 {code}\nvratio ratio 0 {trim_ratio}\nrpick pick 0 1k\nrratio ratio 0 1k\n"
+                       ".control\nop\nprint v(pick) v(ratio)\n.endc\n.end\n")
+    return read_include_code(printed)
 
 
 def main():

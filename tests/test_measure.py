@@ -166,6 +166,30 @@ def test_search_trim_refuses_a_falling_or_missing_time_constant():
         measure.search_trim(lambda code: float("nan"), 6.25)
 
 
+def test_trim_log_check_refuses_errors_and_the_transient_fallback():
+    import trim_bench
+
+    trim_bench.check_log("Note: Starting source stepping\nNote: Source stepping completed\n", "search7")
+    with pytest.raises(RuntimeError):
+        trim_bench.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "search7")
+    with pytest.raises(RuntimeError):
+        trim_bench.check_log("Error: measure failed\n", "search7")
+    with pytest.raises(RuntimeError):
+        trim_bench.check_log("doAnalyses: TRAN:  Timestep too small\n", "search7")
+
+
+def test_include_code_is_read_whole():
+    import trim_bench
+
+    assert trim_bench.read_include_code("v(pick) = 1.400000e+01\nv(ratio) = 8.100000e-01\n") == (14, 0.81)
+    with pytest.raises(RuntimeError):
+        trim_bench.read_include_code("v(ratio) = 1.0\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.read_include_code("v(pick) = 6.5\nv(ratio) = 1.0\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.read_include_code("v(pick) = 16\nv(ratio) = 1.0\n")
+
+
 def write_thermometer(path, codes_per_cycle, period=6.25e-9, first_rise=6.25e-9 / 8, points=8):
     """Retimed bits that change half a period after each rise, sampled `points` times a cycle."""
     rows = []
