@@ -9,6 +9,7 @@ T {iu = 5.714 uA, same gate lines as the replica in bias} -400 -730 0 0 0.3 0.3 
 T {source 16u/6u and sink 5u/20u: about 100 um2 each for 0.2% unit sigma} -20 -120 0 0 0.3 0.3 {}
 T {long pmos source in moderate inversion, 0.18 V vds at slow (1.08 V, 0.6 V out)} -20 -90 0 0 0.3 0.3 {}
 T {small cascode and switches keep the switched node fast (0.3 ns settling at slow)} -20 340 0 0 0.3 0.3 {}
+T {wire load: output bus across the seven units} -20 1170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vssa}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=dbp}
@@ -311,3 +312,9 @@ C {devices/lab_pin.sym} 3020 970 0 0 {name=l7_29 lab=ns7}
 C {devices/lab_pin.sym} 2980 1000 0 0 {name=l7_30 lab=dbn}
 C {devices/lab_pin.sym} 3020 1030 0 0 {name=l7_31 lab=vssa}
 C {devices/lab_pin.sym} 3020 1000 0 0 {name=l7_32 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=Cwoutp model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=lwoutpa lab=outp}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=lwoutpb lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 120 1300 0 0 {name=Cwoutn model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 120 1270 0 0 {name=lwoutna lab=outn}
+C {devices/lab_pin.sym} 120 1330 0 0 {name=lwoutnb lab=vssa}
