@@ -88,11 +88,20 @@ foreach name ramp_tail1_ns ramp_tail2_ns pd_dac_ns pd_tail1_ns pd_tail2_ns
     let start_ns = $name
   end
 end
+* the sequencer releases the integrators 96 cycles (600 ns) after bias_en
+let release_ns = pd_dac_ns
+foreach name pd_tail1_ns pd_tail2_ns
+  if $name > release_ns
+    let release_ns = $name
+  end
+end
+let settle_margin = 600/release_ns
+
 let iu_ua = iu[n]*1e6
 let tail1_ua = tail1[n]*1e6
 let tail2_ua = tail2[n]*1e6
 let idd_ua = v.xa.vsup#branch[n]*1e6
-print ramp_dac_ns ramp_tail1_ns ramp_tail2_ns pd_dac_ns pd_tail1_ns pd_tail2_ns start_ns
+print ramp_dac_ns ramp_tail1_ns ramp_tail2_ns pd_dac_ns pd_tail1_ns pd_tail2_ns start_ns settle_margin
 print iu_ua tail1_ua tail2_ua idd_ua
 .endc
 .end
