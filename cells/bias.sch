@@ -8,12 +8,12 @@ T {enable logic} -20 200 0 0 0.3 0.3 {}
 T {constant-gm core, about 5 uA a branch, gm of the 4u/2u device follows 1/rc} -20 470 0 0 0.3 0.3 {}
 T {start-up: st stays high until the core sinks through ms3} -20 770 0 0 0.3 0.3 {}
 T {ib1, ib2: 10 uA each into the integrator bias diodes} -20 1070 0 0 0.3 0.3 {}
-T {replica amplifier, 20 uA tail} -20 1370 0 0 0.3 0.3 {}
+T {replica amplifier, 20 uA tail; a 12u pair so that the fast-charge tail boost can flow} -20 1370 0 0 0.3 0.3 {}
 T {replica: four dac source units into rrep = 26.25k (w = 1u, same width as r1)} -20 1670 0 0 0.3 0.3 {}
 T {the amplifier holds vrep = vref, so iu = vref / (4 rrep)} -20 1700 0 0 0.3 0.3 {}
 T {riso separates the replica gate rpi from the dac line dbp, no dc current} -20 1730 0 0 0.3 0.3 {}
-T {dbn generator: eight source units into eight sink units (cascoded diode)} -20 1970 0 0 0.3 0.3 {}
-T {eight units keep the dbn line (about 15 pF) at a time constant near 65 ns} -20 2000 0 0 0.3 0.3 {}
+T {dbn generator: twelve source units into twelve sink units (cascoded diode)} -20 1970 0 0 0.3 0.3 {}
+T {twelve units for the gm that settles the dbn line, the last line up after power-down at ss and 85 C} -20 2000 0 0 0.3 0.3 {}
 T {cascode lines: dbpc about dbp - 0.2 V, dbnc about dbn + 0.25 V} -20 2270 0 0 0.3 0.3 {}
 T {line parking when bias_en or dac_en is low} -20 2570 0 0 0.3 0.3 {}
 T {ib1 and ib2 to vssa in power-down, so every wake starts from the same state} 1180 2570 0 0 0.3 0.3 {}
@@ -152,12 +152,12 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l91 lab=tail}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l92 lab=nb}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l93 lab=vssa}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l94 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MA1 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MA1 l=3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l95 lab=a1}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l96 lab=vrep}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l97 lab=tail}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l98 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MA2 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MA2 l=3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l99 lab=rpo}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l100 lab=vref}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l101 lab=tail}
@@ -193,32 +193,32 @@ C {devices/lab_pin.sym} 900 1830 0 0 {name=l124 lab=vssa}
 C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=Riso w=2e-6 l=3e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l125 lab=rpi}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l126 lab=dbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MD1 l=6u w=16u ng=2 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MD1 l=6u w=16u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 0 {name=l127 lab=vdda}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l128 lab=rpi}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l129 lab=d1}
 C {devices/lab_pin.sym} 20 2100 0 0 {name=l130 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2100 0 0 {name=MD2 l=0.5u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2100 0 0 {name=MD2 l=0.5u w=5u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 2070 0 0 {name=l131 lab=d1}
 C {devices/lab_pin.sym} 280 2100 0 0 {name=l132 lab=dbpc}
 C {devices/lab_pin.sym} 320 2130 0 0 {name=l133 lab=d2}
 C {devices/lab_pin.sym} 320 2100 0 0 {name=l134 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=MD3 l=0.13u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=MD3 l=0.13u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2070 0 0 {name=l135 lab=d2}
 C {devices/lab_pin.sym} 580 2100 0 0 {name=l136 lab=vssa}
 C {devices/lab_pin.sym} 620 2130 0 0 {name=l137 lab=dbn}
 C {devices/lab_pin.sym} 620 2100 0 0 {name=l138 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=MD4 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=MD4 l=0.13u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 2070 0 0 {name=l139 lab=dbn}
 C {devices/lab_pin.sym} 880 2100 0 0 {name=l140 lab=vdda}
 C {devices/lab_pin.sym} 920 2130 0 0 {name=l141 lab=d3}
 C {devices/lab_pin.sym} 920 2100 0 0 {name=l142 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MD5 l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MD5 l=0.5u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2070 0 0 {name=l143 lab=d3}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l144 lab=dbnc}
 C {devices/lab_pin.sym} 1220 2130 0 0 {name=l145 lab=d4}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l146 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MD6 l=20u w=5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MD6 l=20u w=5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 2070 0 0 {name=l147 lab=d4}
 C {devices/lab_pin.sym} 1480 2100 0 0 {name=l148 lab=dbn}
 C {devices/lab_pin.sym} 1520 2130 0 0 {name=l149 lab=vssa}
