@@ -149,6 +149,64 @@ def test_pick_trim_nearest_in_both_orders():
         measure.pick_trim({}, 6.25)
 
 
+def linear_taus(start, step):
+    return {code: start + step * code for code in range(16)}
+
+
+def test_search_trim_matches_the_full_scan():
+    for nominal in np.linspace(4.0, 9.0, 101):
+        taus = linear_taus(5.0, 0.19)
+        calls = []
+
+        def tau_of(code):
+            calls.append(code)
+            return taus[code]
+
+        code, seen = measure.search_trim(tau_of, nominal)
+        assert code == measure.pick_trim(taus, nominal)
+        assert len(calls) <= 5 and set(seen) == set(calls)
+
+
+def test_search_trim_known_codes():
+    taus = linear_taus(5.0, 0.19)
+    assert measure.search_trim(taus.get, 6.25)[0] == 7
+    assert measure.search_trim(taus.get, 5.8)[0] == 4
+    assert measure.search_trim(taus.get, 1.0)[0] == 0
+    assert measure.search_trim(taus.get, 20.0)[0] == 15
+
+
+def test_search_trim_refuses_a_falling_or_missing_time_constant():
+    falling = linear_taus(8.0, -0.19)
+    with pytest.raises(ValueError):
+        measure.search_trim(falling.get, 6.25)
+    with pytest.raises(ValueError):
+        measure.search_trim(lambda code: float("nan"), 6.25)
+
+
+def test_trim_log_check_refuses_errors_and_the_transient_fallback():
+    import trim_bench
+
+    trim_bench.check_log("Note: Starting source stepping\nNote: Source stepping completed\n", "search7")
+    with pytest.raises(RuntimeError):
+        trim_bench.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "search7")
+    with pytest.raises(RuntimeError):
+        trim_bench.check_log("Error: measure failed\n", "search7")
+    with pytest.raises(RuntimeError):
+        trim_bench.check_log("doAnalyses: TRAN:  Timestep too small\n", "search7")
+
+
+def test_include_code_is_read_whole():
+    import trim_bench
+
+    assert trim_bench.read_include_code("v(pick) = 1.400000e+01\nv(ratio) = 8.100000e-01\n") == (14, 0.81)
+    with pytest.raises(RuntimeError):
+        trim_bench.read_include_code("v(ratio) = 1.0\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.read_include_code("v(pick) = 6.5\nv(ratio) = 1.0\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.read_include_code("v(pick) = 16\nv(ratio) = 1.0\n")
+
+
 def write_thermometer(path, codes_per_cycle, period=6.25e-9, first_rise=6.25e-9 / 8, points=8):
     """Retimed bits that change half a period after each rise, sampled `points` times a cycle."""
     rows = []
