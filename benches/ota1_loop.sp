@@ -26,7 +26,7 @@ vrst rst 0 0
 vrst2 rst2 0 0
 vtsel tsel 0 0
 
-xi1 ip in op1 on1 fp1 fn1 vgp1 vgn1 cmo1 cmc1 vcm ib1 t0 t1 t2 t3 rst tsel atp atn vdd1 0 integ1
+xi1 ip in op1 on1 fp1 fn1 vgp1 vgn1 cmo1 cmc1 vcm ib1 t0 t1 t2 t3 rst tsel atp atn ben vdd1 0 integ1
 
 * differential probe between op/fp and on/fn
 vsp fp1 op1 dc 0 ac 1
@@ -45,7 +45,7 @@ catp atp 0 1p
 catn atn 0 1p
 
 * next stage: integ2 (inputs crossed) and the summing node with seven comparator inputs
-xi2 on1 op1 op2 on2 op2 on2 vgp2 vgn2 cmo2 cmo2 vcm ib2 t0 t1 t2 t3 rst2 vdd2 0 integ2
+xi2 on1 op1 op2 on2 op2 on2 vgp2 vgn2 cmo2 cmo2 vcm ib2 t0 t1 t2 t3 rst2 ben vdd2 0 integ2
 xs on1 op1 on2 op2 qp qn 0 sumnet
 xcqp qp 0 cparasitic c=35f
 xcqn qn 0 cparasitic c=35f

@@ -23,7 +23,7 @@ vt2 t2 0 {vdd}
 vt3 t3 0 0
 vrst rst 0 0
 
-xi2 o1n o1p op2 on2 fp2 fn2 vgp2 vgn2 cmo2 cmc2 vcm ib2 t0 t1 t2 t3 rst vdd2 0 integ2
+xi2 o1n o1p op2 on2 fp2 fn2 vgp2 vgn2 cmo2 cmc2 vcm ib2 t0 t1 t2 t3 rst ben vdd2 0 integ2
 
 * differential probe between op/fp and on/fn
 vsp fp2 op2 dc 0 ac 1

@@ -30,8 +30,8 @@ vinp inp_s 0 {0.6 + vin/2}
 vinn inn_s 0 {0.6 - vin/2}
 rinp inp_s inp 50
 rinn inn_s inn 50
-xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atp atn vdda 0 integ1
-xint2 inp inn o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst vdda 0 integ2
+xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atp atn bias_en vdda 0 integ1
+xint2 inp inn o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst bias_en vdda 0 integ2
 xsum o1n o1p o2n o2p qp qn 0 sumnet
 catp atp 0 1p
 catn atn 0 1p

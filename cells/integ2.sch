@@ -29,8 +29,9 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p14 lab=trim1}
 C {devices/ipin.sym} -400 -120 0 0 {name=p15 lab=trim2}
 C {devices/ipin.sym} -400 -100 0 0 {name=p16 lab=trim3}
 C {devices/ipin.sym} -400 -80 0 0 {name=p17 lab=rst}
-C {devices/iopin.sym} -400 -60 0 0 {name=p18 lab=vdda}
-C {devices/iopin.sym} -400 -40 0 0 {name=p19 lab=vssa}
+C {devices/ipin.sym} -400 -60 0 0 {name=p30 lab=en}
+C {devices/iopin.sym} -400 -40 0 0 {name=p18 lab=vdda}
+C {devices/iopin.sym} -400 -20 0 0 {name=p19 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mb l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 200 0 1 {name=l2 lab=ib}
@@ -379,3 +380,34 @@ C {devices/lab_pin.sym} 480 1630 0 0 {name=l266 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=Cwfn model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 600 1570 0 0 {name=l267 lab=fn}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=l268 lab=vssa}
+T {power-down} -200 1790 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MIen l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l901 lab=enb}
+C {devices/lab_pin.sym} -20 1800 0 1 {name=l902 lab=en}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l903 lab=vssa}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l904 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1800 0 0 {name=MIep l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 1830 0 0 {name=l905 lab=enb}
+C {devices/lab_pin.sym} 140 1800 0 1 {name=l906 lab=en}
+C {devices/lab_pin.sym} 180 1770 0 0 {name=l907 lab=vdda}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l908 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1800 0 0 {name=MPdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 1830 0 0 {name=l909 lab=dn}
+C {devices/lab_pin.sym} 300 1800 0 1 {name=l910 lab=en}
+C {devices/lab_pin.sym} 340 1770 0 0 {name=l911 lab=vdda}
+C {devices/lab_pin.sym} 340 1800 0 0 {name=l912 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1800 0 0 {name=MPdp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 1830 0 0 {name=l913 lab=dp}
+C {devices/lab_pin.sym} 460 1800 0 1 {name=l914 lab=en}
+C {devices/lab_pin.sym} 500 1770 0 0 {name=l915 lab=vdda}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l916 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1800 0 0 {name=MPnl l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 1770 0 0 {name=l917 lab=nl}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l918 lab=enb}
+C {devices/lab_pin.sym} 660 1830 0 0 {name=l919 lab=vssa}
+C {devices/lab_pin.sym} 660 1800 0 0 {name=l920 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MPib l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l921 lab=ib}
+C {devices/lab_pin.sym} 780 1800 0 1 {name=l922 lab=enb}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l923 lab=vssa}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l924 lab=vssa}
