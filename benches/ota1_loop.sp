@@ -17,11 +17,13 @@ rin cmin in 100
 vref ref 0 0.6
 rvcm ref vcm 1k
 
-* trim code 7, reset and test bus off
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+.include trim_code.inc
+
+* trim code that the trim procedure picks for this corner's passives, reset and test bus off
+vt0 t0 0 {b0*vdd}
+vt1 t1 0 {b1*vdd}
+vt2 t2 0 {b2*vdd}
+vt3 t3 0 {b3*vdd}
 vrst rst 0 0
 vrst2 rst2 0 0
 vtsel tsel 0 0
@@ -71,11 +73,13 @@ gs2n vgn2 0 xs2 0 100u
 .nodeset v(op1)=0.6 v(on1)=0.6 v(op2)=0.6 v(on2)=0.6 v(vgp1)=0.6 v(vgn1)=0.6 v(vgp2)=0.6 v(vgn2)=0.6
 
 .control
-save v(op1) v(on1) v(fp1) v(fn1) v(vgp1) v(vgn1) v(cmo1) v(cmc1) v(vdd1) i(vsp) i(vsn) i(vsc) i(vdd1)
+save v(op1) v(on1) v(fp1) v(fn1) v(vgp1) v(vgn1) v(cmo1) v(cmc1) v(vdd1) i(vsp) i(vsn) i(vsc) i(vdd1) v(t0) v(t1) v(t2) v(t3)
 op
 let idd_ua = -i(vdd1)*1e6
 let vsup = v(vdd1)
 print idd_ua
+let trim_code = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/v(vdd1)
+print trim_code
 
 * differential loop, voltage then current injection; t = (tv ti - 1)/(tv + ti + 2) is the
 * loop gain, positive at mid-band for negative feedback, and the margin is 180 - |phase|

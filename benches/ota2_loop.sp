@@ -16,11 +16,13 @@ rx1n x1 o1n 100
 vref ref 0 0.6
 rvcm ref vcm 1k
 
-* trim code 7, reset off
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 0
+.include trim_code.inc
+
+* trim code that the trim procedure picks for this corner's passives, reset off
+vt0 t0 0 {b0*vdd}
+vt1 t1 0 {b1*vdd}
+vt2 t2 0 {b2*vdd}
+vt3 t3 0 {b3*vdd}
 vrst rst 0 0
 
 xi2 o1n o1p op2 on2 fp2 fn2 vgp2 vgn2 cmo2 cmc2 vcm ib2 t0 t1 t2 t3 rst ben vdd2 0 integ2
@@ -55,10 +57,12 @@ gs2n vgn2 0 xs2 0 100u
 .nodeset v(op2)=0.6 v(on2)=0.6 v(vgp2)=0.6 v(vgn2)=0.6
 
 .control
-save v(op2) v(on2) v(fp2) v(fn2) v(vgp2) v(vgn2) v(cmo2) v(cmc2) i(vsp) i(vsn) i(vsc) i(vdd2)
+save v(op2) v(on2) v(fp2) v(fn2) v(vgp2) v(vgn2) v(cmo2) v(cmc2) i(vsp) i(vsn) i(vsc) i(vdd2) v(vdd2) v(t0) v(t1) v(t2) v(t3)
 op
 let idd_ua = -i(vdd2)*1e6
 print idd_ua
+let trim_code = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/v(vdd2)
+print trim_code
 
 * differential loop, voltage then current injection; t = (tv ti - 1)/(tv + ti + 2) is the
 * loop gain, positive at mid-band for negative feedback, and the margin is 180 - |phase|
