@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG := signoff/oriel.toml
 MAX_CTRL_CELLS := 60
 
-.PHONY: all setup build netlists logic test unit signoff refit plots clean
+.PHONY: all setup build netlists logic layout layout-png test unit signoff refit plots clean
 
 all: setup build
 	signoff sim $(CONFIG) sine --corner typ
@@ -17,7 +17,7 @@ all: setup build
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 
-build: netlists logic
+build: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -37,6 +37,20 @@ build/logic/oriel_ctrl.v: rtl/oriel_ctrl.sv scripts/synth_ctrl.tcl
 
 build/logic/oriel_ctrl.spice: build/logic/oriel_ctrl.v scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< --top oriel_ctrl --cells $(STDCELLS) --output $@
+
+# Magic writes rppd without its EXTBlock layer, which the kit's decks need to
+# see the resistor, so a KLayout step adds it
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl scripts/extblock.py
+	rm -rf build/layout/magic $@
+	@mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/integ1.tcl > magic.log 2>&1
+	@[ -s build/layout/magic/integ1_magic.gds ] || { grep -i error build/layout/magic/magic.log; echo "magic wrote no integ1 layout (see build/layout/magic/magic.log)"; exit 1; }
+	python3 scripts/extblock.py build/layout/magic/integ1_magic.gds $@
+
+layout-png: build/layout/integ1.gds
+	python3 scripts/plot_layout.py build/layout/integ1.gds doc/plots/integ1_layout.png --width 320
 
 test: setup build unit signoff
 

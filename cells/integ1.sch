@@ -11,7 +11,6 @@ T {common-mode feedback} -200 790 0 0 0.4 0.4 {}
 T {input resistors and integrating capacitors} -200 990 0 0 0.4 0.4 {}
 T {trim switches} -200 1190 0 0 0.4 0.4 {}
 T {reset and test bus} -200 1390 0 0 0.4 0.4 {}
-T {wire load} -200 1590 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=ip}
 C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=in}
 C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=op}
@@ -135,28 +134,22 @@ C {devices/lab_pin.sym} 180 630 0 0 {name=l77 lab=op}
 C {devices/lab_pin.sym} 140 600 0 1 {name=l78 lab=dp}
 C {devices/lab_pin.sym} 180 570 0 0 {name=l79 lab=vdda}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l80 lab=vdda}
-C {sg13g2_pr/rppd.sym} 320 600 0 0 {name=Rzn w=1u l=2.062u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 600 0 0 {name=Rzn w=1u l=2.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l81 lab=dn}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l82 lab=zn}
-C {sg13g2_pr/rppd.sym} 440 600 0 0 {name=Rzp w=1u l=2.062u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 600 0 0 {name=Rzp w=1u l=2.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 440 570 0 0 {name=l83 lab=dp}
 C {devices/lab_pin.sym} 440 630 0 0 {name=l84 lab=zp}
-C {sg13g2_pr/cap_cmim.sym} 560 600 0 0 {name=Ccn model=cap_cmim w=14.779u l=14.779u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 600 0 0 {name=Ccn model=cap_cmim w=14.78u l=14.78u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 570 0 0 {name=l85 lab=zn}
 C {devices/lab_pin.sym} 560 630 0 0 {name=l86 lab=on}
-C {sg13g2_pr/cap_cmim.sym} 680 600 0 0 {name=Ccp model=cap_cmim w=14.779u l=14.779u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 600 0 0 {name=Ccp model=cap_cmim w=14.78u l=14.78u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 570 0 0 {name=l87 lab=zp}
 C {devices/lab_pin.sym} 680 630 0 0 {name=l88 lab=op}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=Rsp w=1u l=155.429u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l89 lab=op}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l90 lab=sns}
-C {sg13g2_pr/rppd.sym} 120 800 0 0 {name=Rsn w=1u l=155.429u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 120 770 0 0 {name=l91 lab=on}
-C {devices/lab_pin.sym} 120 830 0 0 {name=l92 lab=sns}
-C {sg13g2_pr/cap_cmim.sym} 240 800 0 0 {name=Csp model=cap_cmim w=8.112u l=8.112u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 800 0 0 {name=Csp model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 770 0 0 {name=l93 lab=sns}
 C {devices/lab_pin.sym} 240 830 0 0 {name=l94 lab=op}
-C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Csn model=cap_cmim w=8.112u l=8.112u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Csn model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 770 0 0 {name=l95 lab=sns}
 C {devices/lab_pin.sym} 360 830 0 0 {name=l96 lab=on}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=Mc1 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -179,42 +172,36 @@ C {devices/lab_pin.sym} 980 830 0 0 {name=l109 lab=cmd}
 C {devices/lab_pin.sym} 940 800 0 1 {name=l110 lab=cmd}
 C {devices/lab_pin.sym} 980 770 0 0 {name=l111 lab=vdda}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l112 lab=vdda}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R1p w=1u l=38.652u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l113 lab=ip}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l114 lab=vgp}
-C {sg13g2_pr/rppd.sym} 120 1000 0 0 {name=R1n w=1u l=38.652u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 120 970 0 0 {name=l115 lab=in}
-C {devices/lab_pin.sym} 120 1030 0 0 {name=l116 lab=vgn}
-C {sg13g2_pr/cap_cmim.sym} 240 1000 0 0 {name=C0p model=cap_cmim w=18.204u l=18.204u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 240 970 0 0 {name=l117 lab=vgp}
-C {devices/lab_pin.sym} 240 1030 0 0 {name=l118 lab=fp}
-C {sg13g2_pr/cap_cmim.sym} 360 1000 0 0 {name=C0n model=cap_cmim w=18.204u l=18.204u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 970 0 0 {name=l119 lab=vgn}
-C {devices/lab_pin.sym} 360 1030 0 0 {name=l120 lab=fn}
-C {sg13g2_pr/cap_cmim.sym} 480 1000 0 0 {name=C1p model=cap_cmim w=3.483u l=3.483u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 970 0 0 {name=l121 lab=bp0}
-C {devices/lab_pin.sym} 480 1030 0 0 {name=l122 lab=fp}
-C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=C1n model=cap_cmim w=3.483u l=3.483u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l123 lab=bn0}
-C {devices/lab_pin.sym} 600 1030 0 0 {name=l124 lab=fn}
-C {sg13g2_pr/cap_cmim.sym} 720 1000 0 0 {name=C2p model=cap_cmim w=4.947u l=4.947u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 970 0 0 {name=l125 lab=bp1}
-C {devices/lab_pin.sym} 720 1030 0 0 {name=l126 lab=fp}
-C {sg13g2_pr/cap_cmim.sym} 840 1000 0 0 {name=C2n model=cap_cmim w=4.947u l=4.947u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 970 0 0 {name=l127 lab=bn1}
-C {devices/lab_pin.sym} 840 1030 0 0 {name=l128 lab=fn}
-C {sg13g2_pr/cap_cmim.sym} 960 1000 0 0 {name=C3p model=cap_cmim w=7.018u l=7.018u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 970 0 0 {name=l129 lab=bp2}
-C {devices/lab_pin.sym} 960 1030 0 0 {name=l130 lab=fp}
-C {sg13g2_pr/cap_cmim.sym} 1080 1000 0 0 {name=C3n model=cap_cmim w=7.018u l=7.018u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 970 0 0 {name=l131 lab=bn2}
-C {devices/lab_pin.sym} 1080 1030 0 0 {name=l132 lab=fn}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C4p model=cap_cmim w=9.947u l=9.947u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l133 lab=bp3}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l134 lab=fp}
-C {sg13g2_pr/cap_cmim.sym} 1320 1000 0 0 {name=C4n model=cap_cmim w=9.947u l=9.947u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 970 0 0 {name=l135 lab=bn3}
-C {devices/lab_pin.sym} 1320 1030 0 0 {name=l136 lab=fn}
+C {sg13g2_pr/cap_cmim.sym} 240 1000 0 0 {name=C0p model=cap_cmim w=3.48u l=3.48u m=24 spiceprefix=X}
+C {devices/lab_pin.sym} 240 970 0 0 {name=l117 lab=fp}
+C {devices/lab_pin.sym} 240 1030 0 0 {name=l118 lab=vgp}
+C {sg13g2_pr/cap_cmim.sym} 360 1000 0 0 {name=C0n model=cap_cmim w=3.48u l=3.48u m=24 spiceprefix=X}
+C {devices/lab_pin.sym} 360 970 0 0 {name=l119 lab=fn}
+C {devices/lab_pin.sym} 360 1030 0 0 {name=l120 lab=vgn}
+C {sg13g2_pr/cap_cmim.sym} 480 1000 0 0 {name=C1p model=cap_cmim w=3.48u l=3.48u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 970 0 0 {name=l121 lab=fp}
+C {devices/lab_pin.sym} 480 1030 0 0 {name=l122 lab=bp0}
+C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=C1n model=cap_cmim w=3.48u l=3.48u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l123 lab=fn}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=l124 lab=bn0}
+C {sg13g2_pr/cap_cmim.sym} 720 1000 0 0 {name=C2p model=cap_cmim w=3.48u l=3.48u m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 720 970 0 0 {name=l125 lab=fp}
+C {devices/lab_pin.sym} 720 1030 0 0 {name=l126 lab=bp1}
+C {sg13g2_pr/cap_cmim.sym} 840 1000 0 0 {name=C2n model=cap_cmim w=3.48u l=3.48u m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 840 970 0 0 {name=l127 lab=fn}
+C {devices/lab_pin.sym} 840 1030 0 0 {name=l128 lab=bn1}
+C {sg13g2_pr/cap_cmim.sym} 960 1000 0 0 {name=C3p model=cap_cmim w=3.48u l=3.48u m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 960 970 0 0 {name=l129 lab=fp}
+C {devices/lab_pin.sym} 960 1030 0 0 {name=l130 lab=bp2}
+C {sg13g2_pr/cap_cmim.sym} 1080 1000 0 0 {name=C3n model=cap_cmim w=3.48u l=3.48u m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 970 0 0 {name=l131 lab=fn}
+C {devices/lab_pin.sym} 1080 1030 0 0 {name=l132 lab=bn2}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C4p model=cap_cmim w=3.48u l=3.48u m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=l133 lab=fp}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=l134 lab=bp3}
+C {sg13g2_pr/cap_cmim.sym} 1320 1000 0 0 {name=C4n model=cap_cmim w=3.48u l=3.48u m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 970 0 0 {name=l135 lab=fn}
+C {devices/lab_pin.sym} 1320 1030 0 0 {name=l136 lab=bn3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MIt0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l137 lab=trimb0}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l138 lab=trim0}
@@ -395,24 +382,6 @@ C {devices/lab_pin.sym} 1780 1430 0 0 {name=l277 lab=on}
 C {devices/lab_pin.sym} 1740 1400 0 1 {name=l278 lab=tselb}
 C {devices/lab_pin.sym} 1780 1370 0 0 {name=l279 lab=atn}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l280 lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=Cwop model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l281 lab=op}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l282 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 120 1600 0 0 {name=Cwon model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 120 1570 0 0 {name=l283 lab=on}
-C {devices/lab_pin.sym} 120 1630 0 0 {name=l284 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 240 1600 0 0 {name=Cwvgp model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1570 0 0 {name=l285 lab=vgp}
-C {devices/lab_pin.sym} 240 1630 0 0 {name=l286 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 360 1600 0 0 {name=Cwvgn model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 360 1570 0 0 {name=l287 lab=vgn}
-C {devices/lab_pin.sym} 360 1630 0 0 {name=l288 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 480 1600 0 0 {name=Cwfp model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1570 0 0 {name=l289 lab=fp}
-C {devices/lab_pin.sym} 480 1630 0 0 {name=l290 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=Cwfn model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1570 0 0 {name=l291 lab=fn}
-C {devices/lab_pin.sym} 600 1630 0 0 {name=l292 lab=vssa}
 T {power-down} -200 1790 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MIen l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l901 lab=enb}
@@ -444,3 +413,75 @@ C {devices/lab_pin.sym} 820 1770 0 0 {name=l921 lab=ib}
 C {devices/lab_pin.sym} 780 1800 0 1 {name=l922 lab=enb}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l923 lab=vssa}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l924 lab=vssa}
+C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=R1p1 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 970 0 0 {name=l1101 lab=ip}
+C {devices/lab_pin.sym} 1600 1030 0 0 {name=l1102 lab=rp1}
+C {sg13g2_pr/rppd.sym} 1720 1000 0 0 {name=R1p2 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1720 970 0 0 {name=l1103 lab=rp1}
+C {devices/lab_pin.sym} 1720 1030 0 0 {name=l1104 lab=rp2}
+C {sg13g2_pr/rppd.sym} 1840 1000 0 0 {name=R1p3 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1840 970 0 0 {name=l1105 lab=rp2}
+C {devices/lab_pin.sym} 1840 1030 0 0 {name=l1106 lab=rp3}
+C {sg13g2_pr/rppd.sym} 1960 1000 0 0 {name=R1p4 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1960 970 0 0 {name=l1107 lab=rp3}
+C {devices/lab_pin.sym} 1960 1030 0 0 {name=l1108 lab=vgp}
+C {sg13g2_pr/rppd.sym} 2080 1000 0 0 {name=R1n1 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 970 0 0 {name=l1109 lab=in}
+C {devices/lab_pin.sym} 2080 1030 0 0 {name=l1110 lab=rn1}
+C {sg13g2_pr/rppd.sym} 2200 1000 0 0 {name=R1n2 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 970 0 0 {name=l1111 lab=rn1}
+C {devices/lab_pin.sym} 2200 1030 0 0 {name=l1112 lab=rn2}
+C {sg13g2_pr/rppd.sym} 2320 1000 0 0 {name=R1n3 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2320 970 0 0 {name=l1113 lab=rn2}
+C {devices/lab_pin.sym} 2320 1030 0 0 {name=l1114 lab=rn3}
+C {sg13g2_pr/rppd.sym} 2440 1000 0 0 {name=R1n4 w=1u l=9.46u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2440 970 0 0 {name=l1115 lab=rn3}
+C {devices/lab_pin.sym} 2440 1030 0 0 {name=l1116 lab=vgn}
+C {sg13g2_pr/rppd.sym} 1160 800 0 0 {name=Rsp1 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1160 770 0 0 {name=l1117 lab=op}
+C {devices/lab_pin.sym} 1160 830 0 0 {name=l1118 lab=sp1}
+C {sg13g2_pr/rppd.sym} 1280 800 0 0 {name=Rsp2 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1280 770 0 0 {name=l1119 lab=sp1}
+C {devices/lab_pin.sym} 1280 830 0 0 {name=l1120 lab=sp2}
+C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=Rsp3 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 770 0 0 {name=l1121 lab=sp2}
+C {devices/lab_pin.sym} 1400 830 0 0 {name=l1122 lab=sp3}
+C {sg13g2_pr/rppd.sym} 1520 800 0 0 {name=Rsp4 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l1123 lab=sp3}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l1124 lab=sp4}
+C {sg13g2_pr/rppd.sym} 1640 800 0 0 {name=Rsp5 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1640 770 0 0 {name=l1125 lab=sp4}
+C {devices/lab_pin.sym} 1640 830 0 0 {name=l1126 lab=sp5}
+C {sg13g2_pr/rppd.sym} 1760 800 0 0 {name=Rsp6 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1760 770 0 0 {name=l1127 lab=sp5}
+C {devices/lab_pin.sym} 1760 830 0 0 {name=l1128 lab=sp6}
+C {sg13g2_pr/rppd.sym} 1880 800 0 0 {name=Rsp7 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1880 770 0 0 {name=l1129 lab=sp6}
+C {devices/lab_pin.sym} 1880 830 0 0 {name=l1130 lab=sp7}
+C {sg13g2_pr/rppd.sym} 2000 800 0 0 {name=Rsp8 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l1131 lab=sp7}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l1132 lab=sns}
+C {sg13g2_pr/rppd.sym} 2120 800 0 0 {name=Rsn1 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2120 770 0 0 {name=l1133 lab=on}
+C {devices/lab_pin.sym} 2120 830 0 0 {name=l1134 lab=sn1}
+C {sg13g2_pr/rppd.sym} 2240 800 0 0 {name=Rsn2 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2240 770 0 0 {name=l1135 lab=sn1}
+C {devices/lab_pin.sym} 2240 830 0 0 {name=l1136 lab=sn2}
+C {sg13g2_pr/rppd.sym} 2360 800 0 0 {name=Rsn3 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2360 770 0 0 {name=l1137 lab=sn2}
+C {devices/lab_pin.sym} 2360 830 0 0 {name=l1138 lab=sn3}
+C {sg13g2_pr/rppd.sym} 2480 800 0 0 {name=Rsn4 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 770 0 0 {name=l1139 lab=sn3}
+C {devices/lab_pin.sym} 2480 830 0 0 {name=l1140 lab=sn4}
+C {sg13g2_pr/rppd.sym} 2600 800 0 0 {name=Rsn5 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2600 770 0 0 {name=l1141 lab=sn4}
+C {devices/lab_pin.sym} 2600 830 0 0 {name=l1142 lab=sn5}
+C {sg13g2_pr/rppd.sym} 2720 800 0 0 {name=Rsn6 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2720 770 0 0 {name=l1143 lab=sn5}
+C {devices/lab_pin.sym} 2720 830 0 0 {name=l1144 lab=sn6}
+C {sg13g2_pr/rppd.sym} 2840 800 0 0 {name=Rsn7 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2840 770 0 0 {name=l1145 lab=sn6}
+C {devices/lab_pin.sym} 2840 830 0 0 {name=l1146 lab=sn7}
+C {sg13g2_pr/rppd.sym} 2960 800 0 0 {name=Rsn8 w=1u l=19.19u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2960 770 0 0 {name=l1147 lab=sn7}
+C {devices/lab_pin.sym} 2960 830 0 0 {name=l1148 lab=sns}
