@@ -16,8 +16,8 @@ xlad vdda 0 vref dbp dbn tp3 tp2 tp1 tm1 tm2 tm3 ladder
 * integrators held in reset, the dac on the first one's virtual grounds
 vmp dp vgp 0
 vmn dn vgn 0
-xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atn atp vdda 0 integ1
-xint2 o1n o1p o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst vdda 0 integ2
+xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atn atp en vdda 0 integ1
+xint2 o1n o1p o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst en vdda 0 integ2
 xsum o1n o1p o2n o2p qp qn 0 sumnet
 catp atp 0 1p
 catn atn 0 1p

@@ -22,7 +22,7 @@ vtrim0 trim0 0 {b0*vdd}
 vtrim1 trim1 0 {b1*vdd}
 vtrim2 trim2 0 {b2*vdd}
 vtrim3 trim3 0 {b3*vdd}
-xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 vdda 0 atn atp vdda 0 integ1
+xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 vdda 0 atn atp vdda vdda 0 integ1
 catp atp 0 1p
 catn atn 0 1p
 
