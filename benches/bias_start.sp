@@ -13,11 +13,14 @@ xd vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda dp 
 xd0 vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda qp qn dac0
 xlad vdda 0 vref dbp dbn tp3 tp2 tp1 tm1 tm2 tm3 ladder
 
-* integrators held in reset, the dac on the first one's virtual grounds
+* integrators held in reset, the dac on the first one's virtual grounds; each integrator's
+* supply current is the sum of its bias branches, so it settles with its tail
+vs1 vdda vdda1 0
+vs2 vdda vdda2 0
 vmp dp vgp 0
 vmn dn vgn 0
-xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atn atp en vdda 0 integ1
-xint2 o1n o1p o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst en vdda 0 integ2
+xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst 0 atn atp en vdda1 0 integ1
+xint2 o1n o1p o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst en vdda2 0 integ2
 xsum o1n o1p o2n o2p qp qn 0 sumnet
 catp atp 0 1p
 catn atn 0 1p
@@ -47,21 +50,21 @@ xa sup en fc sup vr inp inn dp dn rig
 
 .control
 save v.xa.vmp#branch v.xa.vmn#branch v.xa.vsup#branch
-save @n.xa.xint1.xmt.nsg13_lv_nmos[ids] @n.xa.xint2.xmt.nsg13_lv_nmos[ids]
+save v.xa.vs1#branch v.xa.vs2#branch
 tran 0.5n 1.7u
 
 * dac unit: half the difference of the currents into the virtual grounds, four units high and three low
 let iu = (v.xa.vmn#branch - v.xa.vmp#branch)/2
-let tail1 = @n.xa.xint1.xmt.nsg13_lv_nmos[ids]
-let tail2 = @n.xa.xint2.xmt.nsg13_lv_nmos[ids]
+let ota1 = v.xa.vs1#branch
+let ota2 = v.xa.vs2#branch
 let n = length(iu) - 1
 
 * errors against the final value, each kept to its own window
 let inramp = time lt 650e-9
 let afterpd = time gt 800e-9
 let eu = abs(iu/iu[n] - 1)
-let e1 = abs(tail1/tail1[n] - 1)
-let e2 = abs(tail2/tail2[n] - 1)
+let e1 = abs(ota1/ota1[n] - 1)
+let e2 = abs(ota2/ota2[n] - 1)
 let eua = eu*inramp
 let e1a = e1*inramp
 let e2a = e2*inramp
@@ -77,20 +80,20 @@ meas tran t2b when e2b=0.01 cross=last
 
 * the ramp counts from its start, power-down from the release
 let ramp_dac_ns = tua*1e9
-let ramp_tail1_ns = t1a*1e9
-let ramp_tail2_ns = t2a*1e9
+let ramp_ota1_ns = t1a*1e9
+let ramp_ota2_ns = t2a*1e9
 let pd_dac_ns = tub*1e9 - 800
-let pd_tail1_ns = t1b*1e9 - 800
-let pd_tail2_ns = t2b*1e9 - 800
+let pd_ota1_ns = t1b*1e9 - 800
+let pd_ota2_ns = t2b*1e9 - 800
 let start_ns = ramp_dac_ns
-foreach name ramp_tail1_ns ramp_tail2_ns pd_dac_ns pd_tail1_ns pd_tail2_ns
+foreach name ramp_ota1_ns ramp_ota2_ns pd_dac_ns pd_ota1_ns pd_ota2_ns
   if $name > start_ns
     let start_ns = $name
   end
 end
 * the sequencer releases the integrators 96 cycles (600 ns) after bias_en
 let release_ns = pd_dac_ns
-foreach name pd_tail1_ns pd_tail2_ns
+foreach name pd_ota1_ns pd_ota2_ns
   if $name > release_ns
     let release_ns = $name
   end
@@ -98,10 +101,10 @@ end
 let settle_margin = 600/release_ns
 
 let iu_ua = iu[n]*1e6
-let tail1_ua = tail1[n]*1e6
-let tail2_ua = tail2[n]*1e6
+let ota1_ua = ota1[n]*1e6
+let ota2_ua = ota2[n]*1e6
 let idd_ua = v.xa.vsup#branch[n]*1e6
-print ramp_dac_ns ramp_tail1_ns ramp_tail2_ns pd_dac_ns pd_tail1_ns pd_tail2_ns start_ns settle_margin
-print iu_ua tail1_ua tail2_ua idd_ua
+print ramp_dac_ns ramp_ota1_ns ramp_ota2_ns pd_dac_ns pd_ota1_ns pd_ota2_ns start_ns settle_margin
+print iu_ua ota1_ua ota2_ua idd_ua
 .endc
 .end
