@@ -94,20 +94,76 @@ Timestep too small with loose tolerances
    power figure (1.5946 against 1.5970 mW on a 32-cycle run).
 
 Operating point at slow
-   At slow the operating point of oriel_core failed through gmin and source stepping and through
-   ngspice's transient fallback. A nodeset of the integrator outputs, virtual grounds and summing
-   node at 0.6 V lets the fallback converge.
+   At slow the operating point of oriel_core failed through gmin and source stepping, and
+   ngspice's transient fallback stopped with every node at NaN. It converged by gmin stepping once
+   the integrators were out of reset at the operating point and every node had 1 Tohm to ground.
+   In reset each integrator's outputs drive its own virtual grounds, and at -40 C a second state
+   with the outputs near 0 V and the input pair off exists. The core rig therefore asserts the
+   reset at 1 ns, after the operating point, and holds it until the release as before. The
+   plates of switched-off trim capacitors have no DC path, so the rigs keep the 1 Tohm shunt
+   (1e11 in the trim and mismatch decks, where 1e12 was not enough).
 
 Power-down current over the limit
-   The pd run at fast and 85 C drew 13.6 uA, 12.9 uA of it from vdda. A run with a separate vdda
-   source on each block put 7.6 uA in integ1 and 4.2 uA in integ2, against 0.44 uA in the bias and
-   0.37 uA in the flash. Pulling the integrators' bias inputs to vssa in power-down did not change
-   it (7.6 and 4.2 uA). A further run with a 0 V source in every supply-side branch of integ1 put
-   3.18 uA in each second-stage PMOS (24 um / 0.2 um) and 2.68 uA in each second-stage NMOS load,
-   with 0.9 uA in the tail: the first-stage outputs and the load mirror's gate float to levels that
-   leave the second stage half on. The integrators need a power-down input of their own that parks
-   those gates (first-stage outputs to vdda, the load mirror's gate to vssa). Until then pd_current
-   stays open.
+   The pd run at fast and 85 C drew 13.6 uA, 7.6 uA of it in integ1 and 4.2 uA in integ2. In
+   power-down the first-stage outputs and the load mirror's gate floated to levels that left the
+   second stage half on (3.18 uA in each second-stage PMOS of integ1). Both integrators now have
+   an enable input, driven by bias_en, with PMOS pull-ups on the first-stage outputs and NMOS
+   pull-downs on the load mirror's gate and the bias input. The pd run at fast then drew 3.46 uA
+   (integ1 1.30, integ2 0.65, bias 0.44 and vddd 0.70 uA, from a copy of the deck with a supply
+   source per block).
+
+Bias start-up too slow when hot
+   With both integrators, the summing network and both DACs on its lines, the DAC unit current
+   settled last, in 477 ns at slow and 594 ns at ss, 1.08 V and 85 C with wcs passives, which left
+   the 96-cycle settle count a margin of only 1.06. The 6 um / 3 um replica pair passed only about
+   34 uA of the fast-charge boost, so dbp slewed for about 300 ns, and the eight-unit dbn generator
+   settled with a 100 ns time constant. A 12 um / 3 um replica pair on the same 20 uA tail and a
+   twelve-unit dbn generator bring it to 377 ns at slow and 462 ns at that crossing, and the bias
+   draws 23 uA more (158 uA at typical). The settle count stays at 96 cycles.
+
+Integrators latched in reset in the trim runs
+   With the shunted operating point, the trim run at -40 C read its ramp the wrong way with the
+   outputs at 0.03 V, the second stable state of the reset described above. The trim deck sets an
+   initial condition of 0.6 V on the outputs and virtual grounds, because a nodeset is lost in gmin
+   stepping, and the trim bench fails on any transient fallback.
+
+Input-referred offset of integ1 over its target
+   The 40-sample run at typical gives 1.90 mV sigma against the 1.5 mV target. Each 32 um / 0.4 um
+   input device contributes 1.09 mV alone at the kit's matching constant, and the 2.4 um^2 loads
+   add about 0.4 mV each. A trial with a 64 um / 0.4 um pair and loads of twice the width and length
+   read 1.30 mV over 40 samples, at 27 fF more on each virtual ground and an output common mode
+   moved to 0.55 V, which needs the replica and the CMFB retuned and the layout redrawn. The row
+   stays open (signoff/pending).
+
+Gate metal too close in the drawn integ1
+   The first layout had 144 KLayout M2.b errors. With ``conn_gates`` and gate vias, Magic's
+   generator puts a metal2 bar over the gate strap 0.1 um from the source and drain metal2. The
+   script draws the devices with ``viagate 0`` and takes each gate up on a metal1 riser to one via1.
+
+Coupling between the drawn virtual grounds
+   The first extraction gave 157 MHz of loop bandwidth at slow. The interleaved capacitor array ran
+   metal4 lines of vgp and vgn side by side, 120 fF between them and about 290 fF on each. The array
+   is now two mirrored halves with a metal5 plate per net and 1.2 um between the vgp and vgn metal4,
+   about 90 fF, and the extracted loop reads 230 MHz at slow.
+
+Phase margin lost on the extracted outputs
+   The extracted OTA read 58 to 59 deg at fast, from 45 to 90 fF of wiring on dn, dp, op and on.
+   The zero resistors grew from 2.06 um to 2.8 um long, and the margin is 65 deg at fast.
+
+One trim code for two integrators after drawing
+   With the drawn integ1 at C0 = 27 units, typical picked code 3 and tau2 missed by -10.8%. The
+   array adds about 57 fF from the virtual ground to the output, so tau1 read about 9% high at
+   every code while integ2 did not. C0 is 24 units of 3.48 um, and both time constants are within
+   2.6% after trim at every corner.
+
+Reference pin and the timestep
+   With reltol = 1e-3 runs stopped with "timestep too small" at vref, the dc run at slow at
+   457.723 ns whatever the integration method or Newton iteration limit, and the wake run at slow
+   at 130.103 ns. The 100 pF decoupling capacitor sat directly on the pin in the rigs. Once a step is
+   cut, that capacitor's companion conductance grows far above every other entry, and the step
+   never recovers. The rigs now place it behind 2 ohm of package resistance with 2 pF of pad
+   capacitance on the pin, and the wake run at slow passed 300 ns. The whole wake run at slow still
+   stopped at 489 ns, so the cause is not fully found.
 
 Loop refit
    The loop parameters were measured at typical and refitted with ``make refit``:
