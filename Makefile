@@ -58,6 +58,7 @@ unit:
 	python3 -m pytest -q tests
 
 signoff: build
+	signoff run signoff/integ1.toml
 	signoff run $(CONFIG)
 
 refit:
