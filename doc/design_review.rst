@@ -100,3 +100,66 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - pd must be high while the supplies rise and for at least 100 ns after both are in range,
        which clears every flop of the sequencer. The datasheet's pin table states it.
      - Not simulated. A supply ramp with pd low is not a supported use.
+   * - F1
+     - The comparators' offset sigma of 9.5 mV is 0.21 of the flash's 46.2 mV step at the summing
+       node, which raises the quantization noise by 1.8 dB and can fail one of five mismatch samples
+       of the model.
+     - high
+     - F1_FIX
+     - F1_RUN
+   * - F2
+     - The production trim window starts 11 ns before the integrators leave reset, and the flash's
+       retimed bits switch the DAC pairs inside the window, so the procedure mis-trims every part.
+     - high
+     - The window is counted in clock cycles from the reset release, the retimed bits are frozen in
+       tmode, and the procedure is simulated on the whole macro. This belongs to the trim procedure
+       through tmode, which is not built yet.
+     - Not run yet. The trim rows are met by the block-level search (trim bench, bisection).
+   * - F3
+     - CI's CPU time (366 CPU-minutes on the first cut) is about twice what 2 cores can run in
+       120 minutes.
+     - high
+     - F3_FIX
+     - F3_RUN
+   * - F4
+     - bias_start loads the OTA bias lines with a small diode, so it cannot see the 11 and 5 pF of
+       gate that the integrators put on ib1 and ib2.
+     - medium
+     - bias_start loads the bias with both integrators, the summing network, both DACs on their real
+       nodes and the ladder, and measures the DAC unit current and each OTA's supply current to 1%.
+       A wider replica pair and a twelve-unit dbn generator keep the DAC unit inside the count. The
+       row settle_margin holds the 96-cycle count to at least 1.3 times the slowest settling.
+     - bias_start and settle_margin at every corner, and at the crossings (``make crossings``).
+   * - F5
+     - Every loop and macro bench ran the integrators at trim code 7, while the trim search picks 1
+       at slow and 14 at fast.
+     - medium
+     - ``benches/trim_code.inc`` gives the code for the corner's rppd and cmim, and every loop and
+       macro bench takes it. The trim bench prints its own pick beside it.
+     - Row trim_code_agree (the difference, exactly 0) at every corner and at the crossings.
+   * - F6
+     - The loop-parameter and flash benches drive the summing node from ideal sources without dac0,
+       and no row gates the flash's gain.
+     - medium
+     - F6_FIX
+     - F6_RUN
+   * - F7
+     - Kickback holds the summing node at 0.35 V and the ladder taps at 0.44 to 0.48 V while the
+       comparators decide, which scales every threshold.
+     - high
+     - F7_FIX
+     - F7_RUN
+   * - F8
+     - A third harmonic at -61 dBc in the typical sine run takes about 1.4 dB of SNDR.
+     - medium
+     - The sine bench prints h2_dbc and h3_dbc beside the SNDR. With the rigs of this release the
+       sine deck at typical read h3 = -68.9 dBc and h2 = -69.8 dBc at reltol = 1e-4 (SNDR 55.48 dB),
+       and h3 = -59.6 dBc at reltol = 1e-3 on the same deck (SNDR 55.27 dB). Most of the harmonic
+       follows the solver's tolerance, so it is a simulation error first. A source in the circuit
+       below -69 dBc is not separated.
+     - sine at typical, tran_sndr_typ with the harmonics printed.
+   * - F9
+     - The sine deck at slow finds no operating point, and looser tolerances stop at vref.
+     - high
+     - F9_FIX
+     - F9_RUN
