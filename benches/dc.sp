@@ -10,7 +10,7 @@ vinp inp_s 0 {0.6 + 0.4*dcin}
 vinn inn_s 0 {0.6 - 0.4*dcin}
 
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
-.tran 0.78125n 1.04609u
+.tran 0.78125n 1.02578125u
 
 .control
 run
