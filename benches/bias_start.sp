@@ -11,7 +11,7 @@ cvr vref 0 100p
 xb vbias 0 vref en fc en ib1 ib2 dbp dbpc dbnc dbn rp rp bias
 xd vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda dp dn dac
 xd0 vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda qp qn dac0
-xlad vdda 0 vref dbp dbn tp3 tp2 tp1 tm1 tm2 tm3 ladder
+xlad vdda 0 vref dbp dbn tp3 tp2 tp1 t0 tm1 tm2 tm3 ladder
 
 * integrators held in reset, the dac on the first one's virtual grounds; each integrator's
 * supply current is the sum of its bias branches, so it settles with its tail

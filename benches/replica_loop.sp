@@ -20,7 +20,7 @@ xl2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 * both dacs at the virtual grounds and the ladder
 xd vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda dp dn dac
 xd0 vdda 0 dbp dbpc dbnc dbn vdda vdda vdda vdda 0 0 0 0 0 0 0 vdda vdda vdda d0p d0n dac0
-xlad vdda 0 vref dbp dbn tp3 tp2 tp1 tm1 tm2 tm3 ladder
+xlad vdda 0 vref dbp dbn tp3 tp2 tp1 t0 tm1 tm2 tm3 ladder
 vcm cm 0 0.6
 rdp dp cm 10
 rdn dn cm 10

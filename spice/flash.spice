@@ -5,13 +5,13 @@
 
 * summing node and ladder
 xsum x1p x1n x2p x2n qp qn vssa sumnet
-xladder vdda vssa vref dbp dbn tp3 tp2 tp1 tm1 tm2 tm3 ladder
+xladder vdda vssa vref dbp dbn tp3 tp2 tp1 t0 tm1 tm2 tm3 ladder
 
 * comparators, thresholds -171 to +171 mV at the summing node
 xc1 vdda vssa ck qp qn tm3 tp3 d1 db1 comparator
 xc2 vdda vssa ck qp qn tm2 tp2 d2 db2 comparator
 xc3 vdda vssa ck qp qn tm1 tp1 d3 db3 comparator
-xc4 vdda vssa ck qp qn vref vref d4 db4 comparator
+xc4 vdda vssa ck qp qn t0 t0 d4 db4 comparator
 xc5 vdda vssa ck qp qn tp1 tm1 d5 db5 comparator
 xc6 vdda vssa ck qp qn tp2 tm2 d6 db6 comparator
 xc7 vdda vssa ck qp qn tp3 tm3 d7 db7 comparator
