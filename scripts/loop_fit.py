@@ -16,6 +16,7 @@ SAMPLES = 12
 NODE_OHM = 4e3
 FULL_SCALE = 0.8
 LEVELS = 7
+LADDER_AMPS = 10e-6
 
 
 def expm(matrix):
@@ -75,12 +76,15 @@ def fit(period, tau1, tau2, lag1, lag2, node_tau, delay, sample_delay=0.0):
 
 
 def components(a1, a2, k0, node_ohm=NODE_OHM):
-    """Ra, Rb, the threshold scale and the dac0 unit current that give a1, a2 and k0 at a fixed node resistance."""
+    """Ra, Rb, the threshold scale, the ladder segment and the dac0 unit current that give a1, a2 and
+    k0 at a fixed node resistance."""
     threshold_scale = 4 / (a1 + a2)
     return {
         "ra_ohm": 4 * node_ohm / (a1 * threshold_scale),
         "rb_ohm": 4 * node_ohm / (a2 * threshold_scale),
         "threshold_scale": threshold_scale,
+        # a step of 2/7 FS on q is two segments at the node, which sees a quarter of q differentially
+        "segment_ohm": threshold_scale * FULL_SCALE / (4 * LEVELS * LADDER_AMPS),
         "dac0_unit_a": k0 * threshold_scale * FULL_SCALE / (4 * 2 * LEVELS * node_ohm),
     }
 

@@ -42,6 +42,7 @@ def test_components_of_the_prototype():
     assert parts["rb_ohm"] == pytest.approx(8e3)
     assert parts["threshold_scale"] == pytest.approx(1)
     assert parts["dac0_unit_a"] == pytest.approx(3.125e-6)
+    assert parts["segment_ohm"] == pytest.approx(0.2 / 7 / 10e-6)
 
 
 def test_unequal_weights_in_both_orders():
