@@ -4,113 +4,167 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=vdda}
-C {devices/iopin.sym} -300 -380 0 0 {name=p2 lab=vssa}
-C {devices/ipin.sym} -300 -360 0 0 {name=p3 lab=ck}
-C {devices/ipin.sym} -300 -340 0 0 {name=p4 lab=inp}
-C {devices/ipin.sym} -300 -320 0 0 {name=p5 lab=inn}
-C {devices/ipin.sym} -300 -300 0 0 {name=p6 lab=refp}
-C {devices/ipin.sym} -300 -280 0 0 {name=p7 lab=refn}
-C {devices/opin.sym} -300 -260 0 0 {name=p8 lab=q}
-C {devices/opin.sym} -300 -240 0 0 {name=p9 lab=qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Minp l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l1 lab=dl}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=inp}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l3 lab=tail}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l4 lab=vssa}
-T {input pairs: w*l for offset, both pairs on one clocked tail} -60 345 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=Mrefn l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l5 lab=dl}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l6 lab=refn}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l8 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=Mrefp l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l9 lab=dr}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l10 lab=refp}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l12 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Minn l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l13 lab=dr}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l14 lab=inn}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l16 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mnl l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l17 lab=ol}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l18 lab=or}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l19 lab=dl}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l20 lab=vssa}
-T {latch: l = 0.3u regenerates faster than minimum l at slow} 140 145 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mnr l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 70 0 1 {name=l21 lab=or}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l22 lab=ol}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l23 lab=dr}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l24 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=Mpl l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l25 lab=ol}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l26 lab=or}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l27 lab=vdda}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l28 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=Mpr l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l29 lab=or}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=ol}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l31 lab=vdda}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l32 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=Mrol l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l33 lab=ol}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l34 lab=ck}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l35 lab=vdda}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l36 lab=vdda}
-T {reset: ol and or only} -60 -55 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=Mror l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l37 lab=or}
-C {devices/lab_pin.sym} 780 -100 0 0 {name=l38 lab=ck}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=l39 lab=vdda}
-C {devices/lab_pin.sym} 820 -100 0 1 {name=l40 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=Mtail l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l41 lab=tail}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l42 lab=ck}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l43 lab=vssa}
-C {devices/lab_pin.sym} 220 500 0 1 {name=l44 lab=vssa}
-T {tail switch: with the clock switches above the pairs the summing node saw the pairs in triode and the loop oscillated} 140 545 0 0 0.25 0.25 {}
-T {nand sr latch: holds q and qb while both outputs are reset high} 1140 -300 0 0 0.25 0.25 {}
-T {ol and or drive the lower nmos, so their load does not depend on the stored state} 1140 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=Mpsl l=0.13u w=1.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l49 lab=q}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=l50 lab=ol}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l51 lab=vdda}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=l52 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=Mpql l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -70 0 1 {name=l53 lab=q}
-C {devices/lab_pin.sym} 1380 -100 0 0 {name=l54 lab=qb}
-C {devices/lab_pin.sym} 1420 -130 0 1 {name=l55 lab=vdda}
-C {devices/lab_pin.sym} 1420 -100 0 1 {name=l56 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=Mnql l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l57 lab=q}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l58 lab=qb}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l59 lab=sl}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l60 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Mnsl l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l61 lab=sl}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l62 lab=ol}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l63 lab=vssa}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l64 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=Mpsr l=0.13u w=1.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -70 0 1 {name=l65 lab=qb}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l66 lab=or}
-C {devices/lab_pin.sym} 1720 -130 0 1 {name=l67 lab=vdda}
-C {devices/lab_pin.sym} 1720 -100 0 1 {name=l68 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=Mpqr l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -70 0 1 {name=l69 lab=qb}
-C {devices/lab_pin.sym} 1880 -100 0 0 {name=l70 lab=q}
-C {devices/lab_pin.sym} 1920 -130 0 1 {name=l71 lab=vdda}
-C {devices/lab_pin.sym} 1920 -100 0 1 {name=l72 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=Mnqr l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 70 0 1 {name=l73 lab=qb}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l74 lab=q}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l75 lab=sr}
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l76 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=Mnsr l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 270 0 1 {name=l77 lab=sr}
-C {devices/lab_pin.sym} 1680 300 0 0 {name=l78 lab=or}
-C {devices/lab_pin.sym} 1720 330 0 1 {name=l79 lab=vssa}
-C {devices/lab_pin.sym} 1720 300 0 1 {name=l80 lab=vssa}
+C {devices/iopin.sym} -700 -500 0 0 {name=p1 lab=vdda}
+C {devices/iopin.sym} -700 -480 0 0 {name=p2 lab=vssa}
+C {devices/ipin.sym} -700 -460 0 0 {name=p3 lab=ck}
+C {devices/ipin.sym} -700 -440 0 0 {name=p4 lab=inp}
+C {devices/ipin.sym} -700 -420 0 0 {name=p5 lab=inn}
+C {devices/ipin.sym} -700 -400 0 0 {name=p6 lab=refp}
+C {devices/ipin.sym} -700 -380 0 0 {name=p7 lab=refn}
+C {devices/opin.sym} -700 -360 0 0 {name=p8 lab=q}
+C {devices/opin.sym} -700 -340 0 0 {name=p9 lab=qb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 1 {name=Mpl l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Mpr l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=Mnl l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mnr l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 0 {name=Mrol l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -200 0 1 {name=Mror l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 -230 0 0 {name=l1 lab=vdda}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=vdda}
+C {devices/lab_pin.sym} -40 -230 0 1 {name=l3 lab=vdda}
+C {devices/lab_pin.sym} -40 -200 0 1 {name=l4 lab=vdda}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l5 lab=vdda}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l6 lab=vdda}
+C {devices/lab_pin.sym} 440 -230 0 0 {name=l7 lab=vdda}
+C {devices/lab_pin.sym} 440 -200 0 0 {name=l8 lab=vdda}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l9 lab=vssa}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l10 lab=vssa}
+C {devices/lab_pin.sym} -80 -200 0 0 {name=l11 lab=ck}
+C {devices/lab_pin.sym} 480 -200 0 1 {name=l12 lab=ck}
+N 80 -170 80 -140 {}
+N 80 -140 80 -80 {}
+N 80 -80 80 -30 {}
+C {devices/lab_wire.sym} 80 -140 0 0 {name=l13 lab=ol}
+N -40 -170 -40 -140 {}
+N -40 -140 80 -140 {}
+N 320 -170 320 -140 {}
+N 320 -140 320 -120 {}
+N 320 -120 320 -30 {}
+C {devices/lab_wire.sym} 320 -140 0 0 {name=l14 lab=or}
+N 440 -170 440 -140 {}
+N 440 -140 320 -140 {}
+N 120 -200 120 -120 {}
+N 120 -120 120 0 {}
+N 280 -200 280 -80 {}
+N 280 -80 280 0 {}
+N 120 -120 320 -120 {}
+N 80 -80 280 -80 {}
+T {latch: l = 0.3u on the nmos regenerates faster than minimum l at slow} -60 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 200 0 0 {name=Minp l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 1 {name=Mrefn l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=Mrefp l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 1 {name=Minn l=0.22u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -100 200 0 1 {name=l15 lab=vssa}
+C {devices/lab_pin.sym} 60 200 0 0 {name=l16 lab=vssa}
+C {devices/lab_pin.sym} 340 200 0 1 {name=l17 lab=vssa}
+C {devices/lab_pin.sym} 500 200 0 0 {name=l18 lab=vssa}
+N 80 30 80 100 {}
+C {devices/lab_wire.sym} 80 100 0 0 {name=l19 lab=dl}
+N -100 170 -100 100 {}
+N -100 100 60 100 {}
+N 60 100 80 100 {}
+N 60 170 60 100 {}
+N 320 30 320 100 {}
+C {devices/lab_wire.sym} 320 100 0 0 {name=l20 lab=dr}
+N 340 170 340 100 {}
+N 340 100 320 100 {}
+N 500 170 540 100 {}
+N 540 100 340 100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=Mtail l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 380 0 0 {name=l21 lab=ck}
+C {devices/lab_pin.sym} 220 410 0 1 {name=l22 lab=vssa}
+C {devices/lab_pin.sym} 220 380 0 1 {name=l23 lab=vssa}
+N -100 230 -100 290 {}
+N -100 290 60 290 {}
+N 60 290 220 290 {}
+N 220 290 340 290 {}
+N 340 290 540 290 {}
+N 540 290 500 230 {}
+N 60 230 60 290 {}
+N 340 230 340 290 {}
+N 220 350 220 290 {}
+C {devices/lab_wire.sym} 220 290 0 0 {name=l24 lab=tail}
+T {input pairs: w*l for offset, both pairs on one clocked tail} -260 440 0 0 0.25 0.25 {}
+T {tail: clocked, the pair sources rise to about 0.46 V while ck is low} -260 465 0 0 0.25 0.25 {}
+N -140 200 -220 200 {}
+C {devices/lab_pin.sym} -220 200 0 0 {name=l25 lab=inp}
+N 100 200 160 200 {}
+C {devices/lab_pin.sym} 160 200 0 1 {name=l26 lab=refn}
+N 300 200 240 200 {}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l27 lab=refp}
+N 540 200 620 200 {}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l28 lab=inn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mpsl l=0.13u w=1.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -200 0 1 {name=Mpql l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mnql l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=Mnsl l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -200 0 1 {name=Mpsr l=0.13u w=1.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=Mpqr l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 1 {name=Mnqr l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 1 {name=Mnsr l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l29 lab=vdda}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l30 lab=vdda}
+C {devices/lab_pin.sym} 1040 -230 0 0 {name=l31 lab=vdda}
+C {devices/lab_pin.sym} 1040 -200 0 0 {name=l32 lab=vdda}
+C {devices/lab_pin.sym} 1540 -230 0 0 {name=l33 lab=vdda}
+C {devices/lab_pin.sym} 1540 -200 0 0 {name=l34 lab=vdda}
+C {devices/lab_pin.sym} 1420 -230 0 1 {name=l35 lab=vdda}
+C {devices/lab_pin.sym} 1420 -200 0 1 {name=l36 lab=vdda}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l37 lab=vssa}
+C {devices/lab_pin.sym} 920 120 0 1 {name=l38 lab=vssa}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l39 lab=vssa}
+C {devices/lab_pin.sym} 1540 120 0 0 {name=l40 lab=vssa}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l41 lab=vssa}
+C {devices/lab_pin.sym} 1540 150 0 0 {name=l42 lab=vssa}
+N 920 -170 920 -120 {}
+N 920 -120 920 -60 {}
+N 920 -60 920 -30 {}
+N 1040 -170 1040 -120 {}
+N 1040 -120 920 -120 {}
+N 920 30 920 90 {}
+C {devices/lab_wire.sym} 920 90 0 0 {name=l43 lab=sl}
+N 1540 -170 1540 -120 {}
+N 1540 -120 1540 -60 {}
+N 1540 -60 1540 -30 {}
+N 1420 -170 1420 -120 {}
+N 1420 -120 1540 -120 {}
+N 1540 30 1540 90 {}
+C {devices/lab_wire.sym} 1540 90 0 0 {name=l44 lab=sr}
+N 1080 -200 1100 -100 {}
+N 880 0 860 0 {}
+N 860 0 860 -40 {}
+N 860 -40 1100 -40 {}
+N 1100 -40 1100 -100 {}
+N 1100 -100 1340 -100 {}
+N 1340 -100 1340 -160 {}
+N 1340 -160 1600 -160 {}
+N 1600 -160 1600 -60 {}
+N 1600 -60 1540 -60 {}
+N 1380 -200 1360 -200 {}
+N 1360 -200 1360 -20 {}
+N 1580 0 1600 0 {}
+N 1600 0 1600 40 {}
+N 1600 40 1360 40 {}
+N 1360 40 1360 -20 {}
+N 1360 -20 1140 -20 {}
+N 1140 -20 1140 -60 {}
+N 1140 -60 920 -60 {}
+N 880 -200 820 -200 {}
+N 820 -200 820 120 {}
+N 820 120 880 120 {}
+N 80 -80 40 -80 {}
+N 40 -80 40 -260 {}
+N 40 -260 700 -260 {}
+N 700 -260 700 -200 {}
+N 700 -200 820 -200 {}
+N 1580 -200 1660 -200 {}
+N 1660 -200 1660 120 {}
+N 1660 120 1580 120 {}
+N 440 -140 640 -140 {}
+N 640 -140 640 -320 {}
+N 640 -320 1660 -320 {}
+N 1660 -320 1660 -200 {}
+T {sr latch: nand pair, holds q and qb while ol and or are reset high} 800 -380 0 0 0.25 0.25 {}
+T {ol and or drive the lower nmos, so their load does not depend on the stored state} 800 -355 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1040 -120 0 1 {name=l45 lab=q}
+C {devices/lab_pin.sym} 1420 -120 0 0 {name=l46 lab=qb}
