@@ -15,9 +15,10 @@ PERIOD = measure.PERIOD
 LEVELS = measure.LEVELS
 NODE_FULL_SCALE = 0.2
 DECISION = (100e-12, 300e-12)
-# the node is read this long before ck crosses half the supply, where the tails start to turn on
-SAMPLE_LEAD = 20e-12
-SLOPE_SPAN = 0.3e-9
+# The node is read before ck starts to rise, because the comparators' clock couples into their
+# gates from the start of the edge, and its slope over the span before that carries it to the edge.
+SAMPLE_LEAD = 0.1e-9
+SLOPE_SPAN = 0.2e-9
 WIDTH_FLOOR = 2e-3
 
 
@@ -36,6 +37,13 @@ def rising_edges(times, clock):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (half - clock[index]) / (clock[index + 1] - clock[index])
     return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def at_edges(times, values, edges):
+    """Values carried from before each edge to the edge along their slope."""
+    early = np.interp(edges - SAMPLE_LEAD, times, values)
+    earlier = np.interp(edges - SAMPLE_LEAD - SLOPE_SPAN, times, values)
+    return early + (early - earlier) * SAMPLE_LEAD / SLOPE_SPAN
 
 
 def ideal_thresholds(scale):
@@ -67,7 +75,7 @@ def flash_figures(node_path, bits_path, scale, release):
     if edges.size < 16:
         raise ValueError(f"only {edges.size} clock edges after the release")
 
-    difference = np.interp(edges - SAMPLE_LEAD, times, qp - qn)
+    difference = at_edges(times, qp - qn, edges)
     bit_times, bits = read_pairs(bits_path, LEVELS)
     high = measure.sample_high(bit_times, bits, edges + 7 * PERIOD / 8, bits.max() / 2)
 
@@ -114,7 +122,7 @@ def flash_figures(node_path, bits_path, scale, release):
     figures["cm_gap_mv"] = 1e3 * (figures["tap_cm_v"] - figures["node_cm_v"])
 
     # the ladder's own span, read just before each rise
-    settled = np.column_stack([np.interp(edges - SAMPLE_LEAD, times, taps[:, column]) for column in range(taps.shape[1])])
+    settled = np.column_stack([at_edges(times, taps[:, column], edges) for column in range(taps.shape[1])])
     figures["ladder_span_mv"] = 1e3 * 2 * float(np.mean(settled[:, 0] - settled[:, 5]))
     figures["cycles"] = edges.size
     return figures
