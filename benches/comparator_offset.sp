@@ -1,8 +1,8 @@
 comparator_offset: input-referred offset of the middle comparator on the summing node, one mismatch sample
 
 * the .control figures below use these values as numbers; change both together.
-* step is the flash's threshold spacing at the summing node, two ladder segments of 2.43 kohm at 10 uA
-.param period=6.25n first=2 steps=8 full=32m prime=-40m step=48.6m
+* step is the flash's threshold spacing at the summing node, two ladder segments of 2.44 kohm at 10 uA
+.param period=6.25n first=2 steps=8 full=32m prime=-40m step=48.8m
 
 * supplies and reference through their source resistance
 vsa vdda_s 0 {vdd}
@@ -80,7 +80,7 @@ meas tran dend find v(acc) at=$&tend
 let inside = abs(dend) lt 0.0315
 if inside
   let offset_mv = 1e3*dend
-  let offset_step = offset_mv/48.6
+  let offset_step = offset_mv/48.8
   print offset_mv offset_step
 else
   echo "error: the offset lies outside the search range of +-31.5 mV"

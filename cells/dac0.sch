@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {unit i: t high sinks iu from outp and sources iu into outn} -400 -760 0 0 0.3 0.3 {}
-T {iu = 3.98 uA from the dac lines, 0.70 of the dac unit, from the loop refit} -400 -730 0 0 0.3 0.3 {}
+T {iu = 3.84 uA from the dac lines, 0.67 of the dac unit, from the loop refit} -400 -730 0 0 0.3 0.3 {}
 T {sink keeps the 20u length of the dac unit so the ratio holds over corners} -20 -120 0 0 0.3 0.3 {}
 T {small devices, errors are noise-shaped} -20 -90 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdda}
@@ -30,7 +30,7 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p19 lab=tb6}
 C {devices/iopin.sym} -400 -220 0 0 {name=p20 lab=tb7}
 C {devices/iopin.sym} -400 -200 0 0 {name=p21 lab=outp}
 C {devices/iopin.sym} -400 -180 0 0 {name=p22 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=5.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=5.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1_1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1_2 lab=dbp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1_3 lab=ps1}
@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l1_25 lab=nc1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l1_26 lab=dbnc}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l1_27 lab=ns1}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l1_28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNS1 l=20u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNS1 l=20u w=3.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l1_29 lab=ns1}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l1_30 lab=dbn}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l1_31 lab=vssa}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l1_32 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPS2 l=3u w=5.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPS2 l=3u w=5.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l2_1 lab=vdda}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l2_2 lab=dbp}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l2_3 lab=ps2}
@@ -105,12 +105,12 @@ C {devices/lab_pin.sym} 520 770 0 0 {name=l2_25 lab=nc2}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l2_26 lab=dbnc}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l2_27 lab=ns2}
 C {devices/lab_pin.sym} 520 800 0 0 {name=l2_28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNS2 l=20u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNS2 l=20u w=3.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 970 0 0 {name=l2_29 lab=ns2}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l2_30 lab=dbn}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l2_31 lab=vssa}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l2_32 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPS3 l=3u w=5.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPS3 l=3u w=5.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l3_1 lab=vdda}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l3_2 lab=dbp}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l3_3 lab=ps3}
@@ -145,12 +145,12 @@ C {devices/lab_pin.sym} 1020 770 0 0 {name=l3_25 lab=nc3}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l3_26 lab=dbnc}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l3_27 lab=ns3}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l3_28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MNS3 l=20u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MNS3 l=20u w=3.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 970 0 0 {name=l3_29 lab=ns3}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l3_30 lab=dbn}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l3_31 lab=vssa}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l3_32 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPS4 l=3u w=5.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPS4 l=3u w=5.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l4_1 lab=vdda}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l4_2 lab=dbp}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l4_3 lab=ps4}
@@ -185,12 +185,12 @@ C {devices/lab_pin.sym} 1520 770 0 0 {name=l4_25 lab=nc4}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l4_26 lab=dbnc}
 C {devices/lab_pin.sym} 1520 830 0 0 {name=l4_27 lab=ns4}
 C {devices/lab_pin.sym} 1520 800 0 0 {name=l4_28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNS4 l=20u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNS4 l=20u w=3.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l4_29 lab=ns4}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l4_30 lab=dbn}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l4_31 lab=vssa}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l4_32 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPS5 l=3u w=5.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPS5 l=3u w=5.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l5_1 lab=vdda}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l5_2 lab=dbp}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l5_3 lab=ps5}
@@ -225,12 +225,12 @@ C {devices/lab_pin.sym} 2020 770 0 0 {name=l5_25 lab=nc5}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l5_26 lab=dbnc}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l5_27 lab=ns5}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l5_28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MNS5 l=20u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MNS5 l=20u w=3.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 970 0 0 {name=l5_29 lab=ns5}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l5_30 lab=dbn}
 C {devices/lab_pin.sym} 2020 1030 0 0 {name=l5_31 lab=vssa}
 C {devices/lab_pin.sym} 2020 1000 0 0 {name=l5_32 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPS6 l=3u w=5.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPS6 l=3u w=5.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l6_1 lab=vdda}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l6_2 lab=dbp}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l6_3 lab=ps6}
@@ -265,12 +265,12 @@ C {devices/lab_pin.sym} 2520 770 0 0 {name=l6_25 lab=nc6}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l6_26 lab=dbnc}
 C {devices/lab_pin.sym} 2520 830 0 0 {name=l6_27 lab=ns6}
 C {devices/lab_pin.sym} 2520 800 0 0 {name=l6_28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MNS6 l=20u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MNS6 l=20u w=3.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 970 0 0 {name=l6_29 lab=ns6}
 C {devices/lab_pin.sym} 2480 1000 0 0 {name=l6_30 lab=dbn}
 C {devices/lab_pin.sym} 2520 1030 0 0 {name=l6_31 lab=vssa}
 C {devices/lab_pin.sym} 2520 1000 0 0 {name=l6_32 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPS7 l=3u w=5.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPS7 l=3u w=5.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l7_1 lab=vdda}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l7_2 lab=dbp}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l7_3 lab=ps7}
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 3020 770 0 0 {name=l7_25 lab=nc7}
 C {devices/lab_pin.sym} 2980 800 0 0 {name=l7_26 lab=dbnc}
 C {devices/lab_pin.sym} 3020 830 0 0 {name=l7_27 lab=ns7}
 C {devices/lab_pin.sym} 3020 800 0 0 {name=l7_28 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MNS7 l=20u w=3.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MNS7 l=20u w=3.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 970 0 0 {name=l7_29 lab=ns7}
 C {devices/lab_pin.sym} 2980 1000 0 0 {name=l7_30 lab=dbn}
 C {devices/lab_pin.sym} 3020 1030 0 0 {name=l7_31 lab=vssa}
