@@ -19,7 +19,6 @@ DECISION = (100e-12, 300e-12)
 # gates from the start of the edge, and its slope over the span before that carries it to the edge.
 SAMPLE_LEAD = 0.1e-9
 SLOPE_SPAN = 0.2e-9
-WIDTH_FLOOR = 2e-3
 
 
 def read_pairs(path, count):
@@ -97,10 +96,7 @@ def flash_figures(node_path, bits_path, scale, release):
     for column, value in zip(found, measured):
         figures[f"th{column + 1}_mv"] = 1e3 * value
         figures[f"th{column + 1}_fs"] = value / (scale * NODE_FULL_SCALE)
-    # the slope of the thresholds against their ideal values, each weighted by the inverse of the
-    # interval that it was found in
-    weights = 1 / np.maximum(widths, WIDTH_FLOOR)
-    figures["gain"] = 1 / np.polyfit(ideal[found], measured, 1, w=weights)[0]
+    figures["gain"] = 1 / np.polyfit(ideal[found], measured, 1)[0]
     if found[0] == 0 and found[-1] == LEVELS - 1:
         figures["gain_span"] = (ideal[-1] - ideal[0]) / (measured[-1] - measured[0])
     figures["offset_mv"] = 1e3 * np.max(np.abs(measured - ideal[found]))
