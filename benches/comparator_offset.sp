@@ -27,8 +27,8 @@ cck ck 0 360f
 
 * successive approximation of the threshold in d, the differential at the summing node.
 * Edges first, first + 2, ... see d + prime, so the comparator always decides low before a
-* trial, because a decision moves the next threshold by about 3 mV (the output latch loads
-* ol and or by its stored state). Each trial edge moves d against its decision by full/2^j,
+* trial, because the previous decision moves the threshold (the output latch loads ol and or
+* by its stored state). Each trial edge moves d against its decision by full/2^j,
 * 1 to 2 ns after the edge, so after steps trials d lies within full/2^steps of the threshold.
 .func edge(t) {floor((t - period/8)/period)}
 .func after(t) {t - period/8 - period*edge(t)}
@@ -66,12 +66,11 @@ xtb tb r t vddd 0 sg13g2_nand2_1
 ct t 0 15f
 ctb tb 0 15f
 
-.save v(vdda) v(d) v(acc)
+.save v(d) v(acc)
 .tran 0.05n {period*(first+2*steps+1)}
 
 .control
 run
-meas tran vsup find v(vdda) at=10n
 
 * d after the last update; near +-full the search has run out of range, and the run fails
 let tper = 6.25e-9
