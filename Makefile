@@ -9,7 +9,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG := signoff/oriel.toml
 MAX_CTRL_CELLS := 60
 
-.PHONY: all setup build netlists logic layout layout-png test unit signoff refit plots crossings clean
+.PHONY: all setup build netlists logic layout layout-png test unit signoff refit plots crossings results clean
 
 all: setup build
 	signoff sim $(CONFIG) sine --corner typ
@@ -69,6 +69,10 @@ plots:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	python3 scripts/plot_spectrum.py build/signoff/oriel/spec/sine/typ/codes.txt doc/plots/spectrum_typ.png \
 	  --title "sine at typ, transistors,"
+
+# the README's results table from the last signoff run's figures
+results:
+	python3 scripts/results_table.py build/signoff/oriel/spec/values.csv README.md
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup build

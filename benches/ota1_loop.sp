@@ -66,8 +66,11 @@ cs2 xs2 0 1
 gs2p 0 vgp2 xs2 0 100u
 gs2n vgn2 0 xs2 0 100u
 
-* switched-off trim capacitors leave floating nodes, so give every node a 1 Tohm path for the operating point
-.option rshunt=1e12
+* Switched-off trim capacitors leave their bottom plates floating, and the test bus floats behind its
+* off switches. With 1 Tohm to ground the operating point with integ2 in reset failed gmin and source
+* stepping at typical and converged only by the transient fallback; with 1 Gohm (1 nS, under 0.1% of
+* any node's own conductance here) source stepping converges at every corner.
+.option rshunt=1e9
 
 * start the operating point from the balanced state
 .nodeset v(op1)=0.6 v(on1)=0.6 v(op2)=0.6 v(on2)=0.6 v(vgp1)=0.6 v(vgn1)=0.6 v(vgp2)=0.6 v(vgn2)=0.6

@@ -1,0 +1,52 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import results_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+SPECS = [
+    {"name": "power", "figure": "sine.power_mw", "max": 6, "unit": "mW"},
+    {"name": "dc_mean", "figure": "dc.err_pct", "min": -1, "max": 1, "unit": "%FS"},
+    {"name": "pd_current", "figure": "pd.idd_ua", "max": 10, "unit": "uA"},
+    {"name": "flash_gain", "figure": "flash.gain", "min": 0.8, "max": 1.2},
+]
+
+
+def line(text, name):
+    return next(row for row in text.splitlines() if row.startswith(f"| {name} |")).split(" | ")
+
+
+def test_each_figure_lands_in_its_corner():
+    text = results_table.table(SPECS, results_table.read_values(CASES / "values_run.csv"))
+    power, dc, pd = line(text, "power"), line(text, "dc_mean"), line(text, "pd_current")
+    assert power[2:5] == ["1.621", "", ""]
+    assert dc[2:5] == ["", "0.2232, -0.4464", "0"]
+    assert pd[2:5] == ["", "", "3.457"]
+    assert power[1] == "at most 6 mW" and dc[1] == "-1 to 1 %FS"
+    assert dc[5] == "extracted" and dc[6] == "dc |"
+
+
+def test_row_without_figures_says_so():
+    text = results_table.table(SPECS, results_table.read_values(CASES / "values_run.csv"))
+    assert line(text, "flash_gain")[5] == "not measured"
+
+
+def test_garbled_values_and_unknown_corner_fail(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row;value\npower;1.6\n")
+    with pytest.raises(ValueError):
+        results_table.read_values(garbled)
+    odd = tmp_path / "odd.csv"
+    odd.write_text("row,where,value,unit,netlist\npower,warm,1.6,mW,schematic\n")
+    with pytest.raises(ValueError):
+        results_table.table(SPECS, results_table.read_values(odd))
+
+
+def test_splice_needs_both_markers():
+    text = f"a\n{results_table.BEGIN}\nold\n{results_table.END}\nb\n"
+    assert results_table.splice(text, "new\n") == f"a\n{results_table.BEGIN}\nnew\n{results_table.END}\nb\n"
+    with pytest.raises(ValueError):
+        results_table.splice("a\nb\n", "new\n")
