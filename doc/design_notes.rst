@@ -68,30 +68,165 @@ DC bench drove half the input
    input. The deck now applies 0.4 V times dcin to each side.
 
 Comparator kickback against the loop
-   With a clocked tail, the pair sources float up to about 0.25 V during reset and pull qp, qn and
-   the ladder taps down by about 0.26 V at each rising clock edge, mostly in common mode. Moving the
-   clock switches above the pairs kept the sources on vssa and cut the kickback to about 15 mV in a
-   single-comparator test. In the loop it did harm: the pairs sat in triode during reset and loaded
-   the summing node, the sine run at typical swung x1 to 1.18 FS and x2 to 1.08 FS in a limit cycle
-   over every code and gave 47.2 dB, and the offset sigma rose from 9.5 to 16 mV in a 30-seed run.
-   A 1.2 us run of the loop with the clocked-tail comparator kept x1 under 0.33 FS and x2 under
-   0.65 FS, so the clocked tail is back. Its offset sigma of 9.5 mV is still above the 8 mV target.
+   With a clocked tail the pair sources float up to about 0.46 V while ck is low and the channels
+   vanish. At the rising edge the tail pulls the sources to ground and the channels draw their charge
+   from the gates, so qp and qn fell to 0.31 V during the decision while the ladder taps sat at 0.39
+   to 0.46 V and vref at 0.60 V (10-clock runs of the flash at typical). The signal pairs then
+   decided with less overdrive than the reference pairs, which scaled every threshold. Clock switches
+   above the pairs kept the sources on vssa but left the pairs in triode during reset, loaded the
+   summing node and drove the loop into a limit cycle (47.2 dB at typical), so the clocked tail
+   stays. A 6 fF cap_cmim from each input gate to ck now returns the channel charge on the same
+   edge. The summing node sits at 0.525 V and the taps at 0.54 to 0.55 V at typical, and 0.566 V
+   against 0.57 to 0.58 V at slow. The pairs went from 10 um / 0.22 um to 6 um / 0.4 um, because the
+   node's capacitance with ck low follows the pairs' width, so the node's pole with ck low rose by
+   17% (0.435 to 0.511 ns without dac0) rather than by the 32% that the capacitors cost on the old
+   pairs. The capacitors add 168 fF on ck.
+
 
 Comparator decision time at slow
    Minimum-length devices are much weaker at ss and -40 C because of the short-channel threshold rise
-   (0.525 V at L = 0.13 um against 0.36 V at 0.5 um). L = 0.3 um on the latch NMOS brought the
-   decision to 0.49 ns at 5 mV in a single-comparator run at slow. That run used the version with the
-   clock switches above the pairs; the clocked-tail version's decision time at slow has not been run.
+   (0.525 V at L = 0.13 um against 0.36 V at 0.5 um), so the latch NMOS have L = 0.3 um. The
+   clocked-tail comparator still took 0.475 ns to raise q and 0.590 ns to lower it at 5 mV and slow,
+   because the pairs decided at 0.40 V and q fell only after qb had risen through the second NAND.
+   With the kickback capacitors the pairs decide near 0.57 V, and small inverters on ol and or drive
+   NMOS pull-downs on q and qb, so q falls one gate after or. The decision took 0.44 ns rising and
+   0.49 ns falling at slow (8-clock runs of the flash rig at +-5 mV). The resets on dl and dr (see
+   "Timestep too small in the comparators' reset") start each decision with dl and dr at vdda, and
+   the same rig then reads 0.48 ns rising and 0.54 ns falling, over the 0.5 ns planned. The
+   retiming latch loads only when ck falls, 3.125 ns after the rise, so the loop delay does not
+   change and the resets stay.
+
 
 Output latch hysteresis
    With the StrongARM outputs on the upper NMOS of the NAND latch, the load depended on the stored
-   state and decisions stuck. The outputs now drive the lower NMOS.
+   state and decisions stuck. The outputs now drive the lower NMOS. A smaller memory remains: at a
+   constant input inside a band of 1.5 to 4 mV the comparator decides high and low in turn, because
+   the NAND latch's devices on ol and or have their drains on the stored state. Two small inverters
+   between the latch and the NAND latch shrink the band under 1 mV but add a stage to the decision,
+   and are not fitted. The offset row reads the threshold after a low decision, as the flash's ramp
+   does.
 
-Timestep too small with loose tolerances
-   With reltol = 1e-3 the wake run at typical and the dc runs at slow and fast stopped with
-   "timestep too small" on the supply or reference node, some a few hundred cycles in. reltol is
-   back at 1e-4. trtol = 20 stays, because it cut the transient's timepoints by a quarter at the same
-   power figure (1.5946 against 1.5970 mW on a 32-cycle run).
+Comparator offset
+   The first cut's comparator read 9.1 mV offset sigma over 25 samples at typical, 0.20 of the
+   46.2 mV step. The present comparator reads 6.83 mV in the row comparator_offset_sigma (25
+   samples at typical), or 0.140 of the refitted 48.9 mV step, against 0.12. Over 100 seeds the same
+   deck reads 7.40 mV, so the 25-sample figure lies on the low side. With mismatch in one group of
+   devices at a time the input pairs give 5.65 mV, the latch NMOS 2.81 mV, the latch PMOS 1.31 mV,
+   the NAND latch with its pull-downs and the tail 1.02 mV and the reset PMOS 0.57 mV. The trade,
+   from the same rigs and seeds 1 to 25:
+
+   ==========================================  =======  ==============  ========  ===============
+   Sizing                                      Offset   Decision, slow  Node C,   qp, qn against
+                                               sigma    rise, fall      typ       taps, typ
+   ==========================================  =======  ==============  ========  ===============
+   pairs 10u/0.22u, no capacitors (first cut)  9.08 mV  0.475, 0.590    109 fF    0.31, 0.39-0.46
+   pairs 10u/0.22u, 5 fF to ck                 8.47 mV  0.400, 0.515    144 fF    0.47, 0.50-0.52
+   pairs 4u/0.6u, 8 fF to ck                   8.90 mV  0.452, 0.566    129 fF    0.59, 0.59-0.60
+   pairs 6u/0.4u, 6 fF to ck, pull-downs       8.72 mV  0.439, 0.496    128 fF    0.52, 0.54-0.55
+   the same, as drawn (cap_cmim, tail ng = 2)  6.83 mV  0.436, 0.493    128 fF    0.53, 0.54-0.55
+   ==========================================  =======  ==============  ========  ===============
+
+   The first four rows draw the same random numbers device by device. The drawn cell draws them in
+   another order, so the last two rows, which differ only in the capacitor model and the tail's
+   fingers, show the spread of a 25-sample sigma. Larger pairs need more kickback capacitance, their
+   width sets the node's capacitance with ck low, and a latch NMOS of twice the width cut its share
+   from 3.3 to 2.2 mV but slowed the falling decision at slow by 0.06 ns past 0.5 ns. Within the
+   decision time and a node pole at most 20% above the first cut's, 0.12 step needs a step of about
+   62 mV at the summing node, a third more than today. The step grows with the first integrator's
+   swing (tau1 under T with a smaller a1), which changes integ1's capacitor bank and its layout and
+   is not done in this release (signoff/pending).
+
+
+Timestep too small in the comparators' reset
+   The dc run at slow (dcin = -0.5) stopped at 48.882 ns with "timestep too small, trouble with node
+   vref" at the project's setting, and every looser setting stopped the dc or wake run at slow
+   somewhere else. Every stop fell at the same point of the clock, 4.35 to 4.39 ns after the clock
+   starts to rise. The step had grown to about 0.29 ns, the next step failed Newton, and every step
+   cut from there down to 1e-21 s failed too, the same with itl4 = 100. At that instant the seven
+   comparators are in reset. With the tail switch off, the latch's dl, dr and tail had no DC path
+   and were recharged by subthreshold currents of femtoamps at -40 C, and the kit's PSP devices give
+   Newton no voltage limiting, so a long step across that recharge left Newton at a start it did not
+   come back from. ngspice names the first node, in the deck's order, whose Newton update is too
+   large. vdda, vddd and vref_s are set by sources, so vref is the first free node of every rig and
+   its name says nothing about the cause (the earlier "trouble with node clk" is the next free node
+   of the wake deck). Swapping suspects one at a time (the 55 mohm in each cap_cmim unit of the
+   extraction, 200 ps clock edges, 1 Gohm on every node, the decoupling behind the pin, the order of
+   the rig's lines) each passed the stop and moved it elsewhere. The comparator now has reset PMOS
+   of 0.52 um / 0.13 um on dl and dr, as on ol and or, so no latch node floats while ck is low. With
+   them the whole dc run at slow, dcin = -0.5, completed at the project's setting with an error of
+   0.00%.
+
+Newton tolerance and the third harmonic
+   At reltol = 1e-3 the sine run at typical read a third harmonic of -59.6 dBc against -68.9 dBc at
+   1e-4. reltol sets Newton's tolerance, reltol |v| + vntol, which is 0.6 mV at a 0.6 V virtual
+   ground. On 20 clocks of the sine deck, reltol = 1e-3 drifted x1 away from the 1e-4 run by about
+   4 mV a clock, an error current integrated on the first integrator, even where its truncation
+   tolerance was the same (trtol = 2). trtol widens only the truncation tolerance: trtol = 40 moved
+   x1 by at most 0.47 mV against trtol = 20 over the same clocks. So reltol stays at 1e-4 and the
+   cost is cut through trtol, which with KLU takes 0.70 of the iterations at trtol = 100. Past
+   trtol = 100 the power moves (+0.44% at 300, +0.77% at 1000 over 14 clocks).
+
+Operating point of ota1_loop
+   The last operating point of ota1_loop, with integ2 in reset, failed gmin and source stepping at
+   typical and converged only through ngspice's transient fallback. The unselected trim capacitors
+   leave their bottom plates floating in both integrators, and the test bus floats behind its
+   switches, with 1 Tohm of shunt as their only DC path. The deck now shunts every node with 1 Gohm
+   (1 nS, under 0.1% of the conductance of any node that sets a figure), and no operating point at
+   any corner needs the fallback. The figures move by at most 0.05%, except the open-loop gain at
+   slow (0.24 dB). Shorting an unselected capacitor (a switch from its bottom plate to fp) would mend
+   it in the cells, in integ1's schematic and layout alike.
+
+Solver comparison
+   Whole runs of the first-cut blocks (integ1 as schematic) on decks written by ``signoff sim`` at
+   commit cc0fd2a, one thread a run, outside CI, CPU as ngspice's user time:
+
+   ======================================================  ===========================  ===========================
+   Setting                                                 sine, typ, 1090 clocks       dc at +0.5 FS, slow
+   ======================================================  ===========================  ===========================
+   reltol=1e-4 trtol=20 gear                               4193 s, 55.48 dB, 1.6207 mW  822 s, error 0.00%
+   reltol=1e-3 trtol=20 gear klu                           stopped at 2.51 us           stopped at 457.7 ns
+   reltol=1e-3 trtol=20 gear klu abstol=1e-10 vntol=1e-5   2016 s, 55.27 dB, 1.6182 mW  346 s, error 0.00%
+   reltol=5e-4 trtol=20 gear klu                           not run                      406 s, error 0.00%
+   ======================================================  ===========================  ===========================
+
+   Short runs of this release's blocks before the comparator's dl and dr resets: 20 clocks of the
+   sine deck at typical (145 ns), transient iterations, CPU-s on a machine that ran 20 to 30
+   simulations at once (about 10% of noise between repeats), timepoints accepted and rejected, and
+   the power over the last 14 clocks:
+
+   ====================================================  =======  ======  ========  =====  ========
+   Setting                                               Iter.    CPU-s   Accepted  Rej.   Power mW
+   ====================================================  =======  ======  ========  =====  ========
+   reltol=1e-4 trtol=20 gear (the project's setting)      13463   108.6    2729      815   1.64722
+   the same with klu                                      13384    98.3    2725      794   1.64721
+   the same with 200 ps clock edges                       13049   102.4    2566      832   1.64767
+   reltol=1e-4 trtol=40 gear klu                          11076    88.9    2167      608   1.64690
+   reltol=1e-4 trtol=20 trap klu                          10725    85.0    2078      639   1.64822
+   reltol=1e-4 trtol=100 gear klu                          8873    75.2    1670      431   1.64733
+   reltol=1e-4 trtol=100 trap klu                          6646    56.7    1242      188   1.64786
+   reltol=1e-4 trtol=300 gear klu                         stopped at 126.1 ns
+   reltol=1e-4 trtol=1000 gear klu                         5898    51.4     872        6   1.65987
+   reltol=2e-4 trtol=40 gear klu                           8999    78.3    1757      401   1.64731
+   reltol=1e-3 trtol=2 gear klu                           12829   115.6    2772      826   1.64752
+   reltol=1e-3 trtol=20 gear klu                           7064    72.2    1308      249   1.64600
+   ====================================================  =======  ======  ========  =====  ========
+
+   At the project's setting a clock takes about 115 timepoints, 60 of them within 0.3 ns after the
+   two clock edges, and a quarter of all timepoints are rejected. The maximum step that ``.tran``'s
+   step sets (0.78 ns) binds only from trtol = 100 on. 200 ps clock edges save 6% of the
+   timepoints, and the 55 mohm in each cap_cmim unit does not force short steps under gear.
+
+   Whole runs with ``reltol=1e-4 trtol=100 gear klu`` (0.70 of the iterations) and at most 0.2 ns a
+   step: the dc runs at fast read 0.4464% and 0.00% (0.2232% and 0.00% at the project's setting,
+   one code of 128 apart) in 547 and 553 CPU-s, and both dc runs at slow completed in 584 and 600
+   CPU-s, but the wake run at slow stopped at 830.5 ns. With this release's comparator (dl and dr
+   resets), ladder and refit, the same setting failed the dc run's operating point at slow
+   (dcin = -0.5) and stopped the wake run at slow at 205.7 ns, 1.8 ns after the clock fell, in the
+   comparators' reset again. There the tail and the output latch's stack nodes (sl, sr) still have
+   no DC path, which is the candidate not yet tried. CI therefore keeps ``reltol=1e-4 trtol=20 method=gear`` with SPARSE, and stays
+   over its CPU budget (signoff/pending). The next steps are resets for the tail and the stack nodes,
+   after which trtol = 100 with KLU and the trap rule at trtol = 100 (0.52 of the CPU on 20 clocks
+   at the same power) can be run whole again.
 
 Operating point at slow
    At slow the operating point of oriel_core failed through gmin and source stepping, and
@@ -156,14 +291,6 @@ One trim code for two integrators after drawing
    every code while integ2 did not. C0 is 24 units of 3.48 um, and both time constants are within
    2.6% after trim at every corner.
 
-Reference pin and the timestep
-   With reltol = 1e-3 runs stopped with "timestep too small" at vref, the dc run at slow at
-   457.723 ns whatever the integration method or Newton iteration limit, and the wake run at slow
-   at 130.103 ns. The 100 pF decoupling capacitor sat directly on the pin in the rigs. Once a step is
-   cut, that capacitor's companion conductance grows far above every other entry, and the step
-   never recovers. The rigs now place it behind 2 ohm of package resistance with 2 pF of pad
-   capacitance on the pin, and the wake run at slow passed 300 ns. The whole wake run at slow still
-   stopped at 489 ns, so the cause is not fully found.
 
 Loop refit
    The loop parameters were measured at typical and refitted with ``make refit``:
