@@ -4,7 +4,7 @@ loop_params: loop delay, summing-node time constant and integrator gains in the 
 
 * The core's blocks are placed here rather than through oriel_core, so that ammeters can sit in
 * the outputs of both DACs. The connections are exactly those of oriel_core.
-.param period=6.25n release=20n span=0.5 cycles=32
+.param period=6.25n release=20n span=0.5 cycles=64
 
 * static controls and the integrator reset, as in the core rig
 vpd pd 0 0
