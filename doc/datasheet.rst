@@ -121,10 +121,10 @@ Results
 -------
 
 The results are kept in one table, in the README's Results section, with the run that made each
-figure. At typical the macro converts a -6 dBFS sine at 55.5 dB SNDR over 1024 codes with 1.62 mW
-from both supplies and the reference, tracks DC inputs of -0.5 and +0.5 FS within 0.45% of full
-scale at every corner, and wakes to valid in 0.81 us. Its power-down current is 13.6 uA at fast and
-85 C, above the 10 uA limit.
+figure. In the signoff run of {{CI:commit}}, at typical the macro converts a -6 dBFS sine at
+{{CI:sndr}} SNDR over 1024 codes with {{CI:power}} from both supplies and the reference, tracks DC
+inputs of -0.5 and +0.5 FS within {{CI:dcworst}} of full scale at every corner, and wakes to valid
+in {{CI:wake}}. Its power-down current is {{CI:pd}} at fast and 85 C.
 
 .. figure:: plots/spectrum_typ.png
 

@@ -13,9 +13,18 @@ q = 2 x1 + 2 x2 - k0 v. The summing network halves each side (Ra = Rb = 8 kohm),
 thresholds at the summing node are a quarter of those on q.
 
 ``scripts/loop_fit.py`` refits a1, a2 and k0 from measured time constants, OTA lags, the summing
-node's pole and the DAC delay, and turns them into Ra, Rb, a threshold scale and the dac0 unit
-current at a fixed node resistance of 4 kohm. Because the summing network is passive, a1 + a2
-fixes the threshold scale.
+node's time constant and the loop delay, and turns them into Ra, Rb, a threshold scale, the ladder
+segment and the dac0 unit current at a fixed node resistance of 4 kohm. Because the summing network
+is passive, a1 + a2 fixes the threshold scale. The node's time constant and the loop delay are
+measured in the closed loop of transistors (loop_params), and the integrators' time constants and
+lags come from the trim and OTA loop benches at the same corner and trim code.
+
+The flash's effective gain is measured in the closed loop as well (flash). The summing node is read
+0.1 ns before ck starts to rise and carried to the edge along its slope over the 0.2 ns before.
+Each comparator's threshold is the boundary between the node voltages that it decided low and those
+that it decided high. The gain is the inverse slope of a straight line fitted to the seven
+thresholds against their ideal values, so 1.0 is an ideal quantizer. The row flash_gain gates it
+at 0.8 to 1.2 at every corner.
 
 Design failures
 ---------------
@@ -66,6 +75,41 @@ DC bench drove half the input
    The first dc run tracked 0.25 FS at dcin = 0.5. The deck scaled dcin by 0.2 V a side, which is a
    quarter of full scale in all (0.8 V differential). The loop itself balanced exactly at that
    input. The deck now applies 0.4 V times dcin to each side.
+
+Flash benches on ideal sources
+   The flash bench drove the summing node from controlled sources through 100 ohm without dac0, and
+   the loop-parameter bench held the integrators' virtual grounds with ideal sources and timed the
+   DAC from clk. Neither saw the integrators' output impedance, dac0's switching or the kickback of
+   the loop in operation. Both now run the closed loop of transistors with the core rig's supplies,
+   reset and trim code: flash with one period of a 0.75 FS sine over 40 clocks, loop_params with a
+   ramp from -0.5 to +0.5 FS over 64 clocks and ammeters in both DAC outputs. The loop is closed
+   because dac0 alone feeds back k0 = 1.26 steps for each step, so with the DAC open the node swings
+   between its extremes every clock instead of sweeping the thresholds. Over 40 clocks the median
+   interval in which a threshold is found is 8 to 28 mV, and the gain agrees with an 80-clock run
+   of the same design to within 2.5% at every corner. A line weighted by those intervals moved by up
+   to 11% between runs of nearly the same design, so the fit is unweighted.
+
+Summing node and references at different common modes during the decision
+   The first cut's flash, run in the loop at typical (flash, typ, the first cut's ladder, sumnet,
+   dac0 and comparator), put the outer thresholds at 1.63 and 1.71 times their design values and
+   read a gain of 0.637. From 100 to 300 ps after ck rose the summing node sat at 0.345 V, while the
+   reference pairs of comparators 1 to 3 and 5 to 7 sat at 0.38 to 0.45 V and the middle
+   comparator's at 0.60 V. The clocked tails pull qp and qn down by about 0.3 V at each rising edge,
+   and the reset pushes them up by 0.15 to 0.25 V at each falling edge. The node takes this charge
+   from seven gates through 4 kohm, while each tap took it from two gates through 2.3 to 6.9 kohm of
+   string and the middle comparator's gates sat on the vref pin. Both pairs were near weak inversion
+   during the decision, so a few tens of millivolts between their common modes changed the ratio
+   of their transconductances, and with it every threshold. Each reference now sits behind a series
+   rppd that brings its resistance to the string or to vref up to 14 kohm, with 10 fF on the gate
+   side, which is the node's 4 kohm and capacitance for each pair of its seven gates. The middle
+   comparator takes its own isolated copy of vref (t0). With that alone the reference pairs decided
+   within 2 mV of the node's common mode at typical and the gain read 0.886, but 10 mV above it at
+   slow and 30 mV below it at fast, where the gain read 0.788 and 1.144 (flash, 40 clocks, first cut
+   comparator and first refit; 0.904, 0.780 and 1.170 over 80 clocks). The two networks do not track
+   over corners while the kick drives the pairs that far down. With the comparator's kickback capacitors
+   from each input gate to ck the node stays at 0.49 to 0.58 V during the decision, the pairs
+   decide within 3.2 mV of it at every corner, and the gain reads 0.986 at slow, 0.979 at typical
+   and 1.003 at fast (flash, 40 clocks, after the third refit).
 
 Comparator kickback against the loop
    With a clocked tail the pair sources float up to about 0.46 V while ck is low and the channels
@@ -133,8 +177,12 @@ Comparator offset
    from 3.3 to 2.2 mV but slowed the falling decision at slow by 0.06 ns past 0.5 ns. Within the
    decision time and a node pole at most 20% above the first cut's, 0.12 step needs a step of about
    62 mV at the summing node, a third more than today. The step grows with the first integrator's
-   swing (tau1 under T with a smaller a1), which changes integ1's capacitor bank and its layout and
-   is not done in this release (signoff/pending).
+   swing. Cutting R1 C1 to 0.73 of its value and raising R2 C2 by 1.37 times, which keeps x2 where
+   it is, gives a1 = 1.82 with a2 and k0 unchanged (residual 0.0008), a threshold scale of 1.0 and
+   a step of 57.0 mV, with x1 rising from 0.36 to about 0.49 FS at -6 dBFS. That puts 6.83 mV at
+   0.120 of a step, short of the 62 mV that the 100-seed figure asks for, and needs integ1's C1
+   bank and layout redrawn and integ2's C2 bank enlarged. Neither is done in this release
+   (signoff/pending).
 
 
 Timestep too small in the comparators' reset
@@ -293,31 +341,50 @@ One trim code for two integrators after drawing
 
 
 Loop refit
-   The loop parameters were measured at typical and refitted with ``make refit``:
+   The loop parameters were measured at typical in the closed loop of transistors and refitted with
+   ``make refit``:
 
-   ==========================================  =========  ==========================================
-   Input                                       Value      Run
-   ==========================================  =========  ==========================================
-   integ1 time constant from the output ramp    6.799 ns   trim bench, typ, code 7
-   integ2 time constant from the output ramp    13.234 ns  trim bench, typ, code 7
-   integ1 lag, 1/(2 pi UGB)                     0.479 ns   ota1_loop, typ, 332.5 MHz
-   integ2 lag, 1/(2 pi UGB)                     0.864 ns   ota2_loop, typ, 184.1 MHz
-   summing node pole                            1.064 ns   loop_params, typ
-   loop delay, sampling edge to DAC current     3.455 ns   loop_params, typ
-   ==========================================  =========  ==========================================
+   ==========================================  ==========  ===========================================
+   Input                                       Value       Run
+   ==========================================  ==========  ===========================================
+   integ1 time constant from the output ramp    6.663 ns    trim, typ, code 6
+   integ2 time constant from the output ramp    12.861 ns   trim, typ, code 6
+   integ1 lag, 1/(2 pi UGB)                     0.565 ns    ota1_loop, typ, 281.5 MHz
+   integ2 lag, 1/(2 pi UGB)                     0.865 ns    ota2_loop, typ, 184.0 MHz
+   summing node time constant                   0.499 ns    loop_params, typ, 64 clocks
+   loop delay, ck rise to the DAC current       3.276 ns    loop_params, typ, 64 clocks
+   ==========================================  ==========  ===========================================
 
-   The fit gives a1 = 2.626, a2 = 2.311 and k0 = 1.555, with the sampled response within 0.05 of
-   h[n] = n + 1 for n = 1 to 12. At a 4 kohm node this is Ra = 7.52 kohm, Rb = 8.55 kohm,
-   thresholds at 0.81 of their first values (ladder segments of 2.31 kohm) and a dac0 unit of
-   4.5 uA. The loop parameters were measured with the comparator whose clock switches sat above
-   the input pairs, which loads the summing node more than the clocked-tail comparator now in
-   place.
+   The fit gives a1 = 2.486, a2 = 2.194 and k0 = 1.258 with a residual of 0.0008 against
+   h[n] = n + 1 for n = 1 to 12. At a 4 kohm node this is Ra = 7.53 kohm, Rb = 8.53 kohm, thresholds
+   at 0.855 of their prototype values (ladder segments of 2.44 kohm, a step of 48.8 mV at the node)
+   and a dac0 unit of 3.84 uA. The node time constant is the one that best explains the node voltage
+   sampled at each edge from x1, x2 and dac0's measured current, with the ramps of x1 and x2 delayed
+   by it. The delay runs from the rise of ck to the midpoint of each step of the DAC's current, and
+   dac0's own steps come 0.15 ns earlier.
 
-   loop_params was run again at typical with the clocked-tail comparator. It gave a node pole of
-   0.542 ns and a loop delay of 3.363 ns, and the fit then gives a1 = 2.543, a2 = 2.304 and
-   k0 = 1.277 (residual 0.003): Ra = 7.62 kohm, Rb = 8.42 kohm, thresholds at 0.825 and a dac0 unit
-   of 3.76 uA. These values are not applied yet. The sine run at typical met its row with the first
-   fit in place, and the second set waits for the model, which can compare both over 16384 codes.
+   The node time constant is the least certain input, because x1's slope and dac0's current both
+   follow the code. Over 30 clocks its standard error is 0.04 to 0.08 ns, and two 30-clock runs of
+   one comparator read 0.636 and 0.414 ns. The 64-clock run was made with the second of three refits
+   in place, and the refit above moves k0 by 4% from that one. Before the comparator had its
+   kickback capacitors the node read 0.424 to 0.456 ns and the delay 3.299 ns, and that first refit
+   (a1 = 2.478, a2 = 2.194, k0 = 1.239, Ra = 7.54 kohm, Rb = 8.52 kohm, thresholds at 0.856, dac0
+   unit 3.79 uA) is the one that the sine and dc runs below were made with. The kickback capacitors
+   add seven 3.8 um^2 MIM capacitors, about 40 fF, to each side of the summing node, and the node's
+   time constant now sits at its 0.5 ns target.
+
+   The integrators' time constants were not taken from the loop, because their in-loop fits over
+   whole periods left residuals of 11 to 22 mV per period, which point at the OTAs' finite gain
+   with the large x2 that the ramp needs.
+
+   With the first refit, the isolated references and the first cut's comparator, the sine run at
+   typical reads 59.31 dB SNDR at 1.638 mW, with the second harmonic at -88.3 dBc and the third at
+   -67.2 dBc and x1 and x2 peaking at 0.36 and 0.61 FS (sine, typ). The third harmonic lies inside
+   the -61 to -69 dBc of the runs before, so its source is still open. The dc runs at slow read
+   0.00 %FS at both -0.5 and +0.5 FS (dc, slow). With the comparator's kickback capacitors and the
+   third refit they read +0.22 %FS at -0.5 FS and 0.00 %FS at +0.5 FS (dc, slow). The sine run has
+   not been repeated with that design.
+
 
 Simulation cost
    oriel_core holds 535 MOS devices: integ1 60, integ2 54, bias 50, dac 56, dac0 56, ladder 2,

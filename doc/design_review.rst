@@ -20,30 +20,30 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        past the supply. Clipping costs over 20 dB and no DC row sees it.
      - high
      - tau2 = 2T (R2 = 40 kohm), a2 = 2, Ra = Rb = 8 kohm.
-     - The sine bench prints x1_peak_fs and x2_peak_fs: 0.32 and 0.70 FS at typical in the signoff
-       run of commit dcfe51b. The model's output limits are not built yet.
+     - The sine bench prints x1_peak_fs and x2_peak_fs: {{CI:xpeaks}} at typical in the signoff run
+       of {{CI:commit}}. The model's output limits are not built yet.
    * - R2
      - At fast and 85 C a free-running clock into the synchroniser and clock buffers draws 10 to
        16 uA in power-down.
      - high
      - The first gate on clk is a NAND with pd_n (clkgen), and the synchroniser is clocked after it
        and cleared by pd.
-     - pd bench, row pd_current at fast: 13.6 uA, not met. The clock gate works (vddd draws
-       0.7 uA), and the excess is the integrators' power-down leakage (design notes).
+     - pd bench, row pd_current at fast: {{CI:pd}} in the signoff run of {{CI:commit}}, after both
+       OTAs got a power-down input that parks the first-stage outputs high and the load-mirror gates
+       low (13.6 uA before).
    * - R3
      - A ladder hung from vref has no tap above 0.6 V, so the reference pairs run at a lower
        common mode than the signal pairs and the quantizer gain rises past the loop's limit of 4/3.
      - high
      - Floating rppd ladder fed by a source and a sink mirrored from the replica loop, centred on
        vref.
-     - The flash bench prints the effective gain, but it has not been run on the current comparator
-       and ladder, and the row that gates it is not written yet. Both are listed as open.
+     - flash_gain at every corner, from the closed loop of transistors: {{CI:gain}}.
    * - R4
      - UGB follows 1/(RC) of rppd and cmim, so 250 MHz at typical is under 210 MHz at slow.
      - high
      - Design integ1 for at least 240 MHz at slow and 60 deg at fast.
-     - ota1_loop, rows ota1_ugb and ota1_pm: 266 MHz and 65.5 deg at slow, on the schematic. The
-       extracted run waits for the layout.
+     - ota1_loop, rows ota1_ugb and ota1_pm on the extracted integ1: {{CI:ota1}} in the signoff run
+       of {{CI:commit}}.
    * - R5
      - A loop bench without the next stage reads the phase margin high.
      - medium
@@ -62,8 +62,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - Units sized for 0.2%, a fast-charge branch for the first 16 cycles, and the settle count
        taken from the slow-corner transient with 30% margin.
-     - bias_start, loaded by both DACs and the ladder: 458 ns at slow. The wake bench does not print
-       the DAC unit current at valid yet.
+     - bias_start, loaded by both DACs, the ladder and both integrators: {{CI:bias}}, and
+       settle_margin. The wake bench does not print the DAC unit current at valid yet.
    * - R8
      - With the sequencer as RTL in the analog run, the wake time is true by construction and the
        asynchronous release is ideal.
@@ -78,21 +78,21 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - medium
      - Hann window, signal bins 6 to 8, noise bins 2 to 5 and 9 to 32. The transistor row is
        55 dB at typical and the binding SNDR rows are the model's over 16384 codes.
-     - tests/test_measure.py (known answers), tran_sndr_typ: 55.5 dB at typical.
+     - tests/test_measure.py (known answers), tran_sndr_typ: {{CI:sndr}} at typical.
    * - R10
      - 740 MOS in the core at 2.2 to 3 CPU-s per clock put CI past its time.
      - medium
      - At most 500 MOS and 1.5 CPU-s per clock in oriel_core, sine at typical only, faults aimed at
        short benches.
-     - Recorded in the design notes: 535 MOS, 3.6 s per clock in the sine run at typical, about 80
-       minutes of CI. Not met, and the 64-cycle run at slow is not run.
+     - Recorded in the design notes: {{CI:cpu}} CPU-minutes of CI. Not met (signoff/pending), and the
+       64-cycle run at slow is not run.
    * - S1
      - The code pins are simulated on transistors only at zero input, where inverted or permuted
        code bits keep the mean at mid-scale.
      - high
      - The wake bench steps the input to +0.5 FS after the 64 zero-input codes and decodes the
        code pins.
-     - wake bench, own row code_pins: 0.00% at fast.
+     - wake bench, own row code_pins at every corner: {{CI:pins}}.
    * - S2
      - Powering up with pd low leaves the synchroniser and counter in arbitrary states, so valid
        can rise before the bias has settled, or the macro can stay dark.
@@ -105,8 +105,13 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        node, which raises the quantization noise by 1.8 dB and can fail one of five mismatch samples
        of the model.
      - high
-     - F1_FIX
-     - F1_RUN
+     - The comparator's pairs went to 6 um / 0.4 um with a 6 fF capacitor from each input gate to
+       ck, and the offset row measures the middle comparator on the summing node, clocked by
+       clkgen and loaded by its retiming latch. The input pairs give 5.65 of 6.83 mV. Within the
+       0.5 ns decision at slow and the node's pole, 0.12 step needs a step of about 62 mV, which
+       needs a larger first-integrator swing and a redrawn integ1, not done in this release.
+     - Row comparator_offset_sigma, 25 samples at typical: 0.140 step before the dl and dr resets,
+       {{CI:offset}} in the signoff run of {{CI:commit}}. Open in signoff/pending.
    * - F2
      - The production trim window starts 11 ns before the integrators leave reset, and the flash's
        retimed bits switch the DAC pairs inside the window, so the procedure mis-trims every part.
@@ -119,8 +124,13 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - CI's CPU time (366 CPU-minutes on the first cut) is about twice what 2 cores can run in
        120 minutes.
      - high
-     - F3_FIX
-     - F3_RUN
+     - The wake run steps its input right after the 64 codes that follow valid and ends with the
+       code-pin window, the sine and dc runs end one cycle after their last code, the trim search bisects, own rows run longest first, and .ci/run prints its CPU time.
+       reltol stays 1e-4 because Newton's tolerance sets the third harmonic. trtol = 100 with KLU
+       takes 0.70 of the iterations but still stops in the comparators' reset at slow, so CI keeps
+       trtol = 20.
+     - The CPU time that .ci/run prints and the cost table in the design notes: {{CI:cpu}} CPU-minutes
+       on a clean clone of {{CI:commit}}. Not met, listed in signoff/pending.
    * - F4
      - bias_start loads the OTA bias lines with a small diode, so it cannot see the 11 and 5 pF of
        gate that the integrators put on ib1 and ib2.
@@ -141,14 +151,20 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - The loop-parameter and flash benches drive the summing node from ideal sources without dac0,
        and no row gates the flash's gain.
      - medium
-     - F6_FIX
-     - F6_RUN
+     - The flash and loop_params benches run the closed loop of transistors from the core rig, with
+       dac0 on the summing node and the timing taken from ck. flash_gain gates the gain at every
+       corner, and the third refit (Ra 7.53 kohm, Rb 8.53 kohm, thresholds at 0.855, dac0 unit
+       3.84 uA) is applied with its inputs in doc/loop_fit_typ.json.
+     - flash_gain at every corner ({{CI:gain}}) and at the crossings (design notes). loop_params at
+       typical feeds ``make refit``.
    * - F7
      - Kickback holds the summing node at 0.35 V and the ladder taps at 0.44 to 0.48 V while the
        comparators decide, which scales every threshold.
      - high
-     - F7_FIX
-     - F7_RUN
+     - The kickback capacitors return the pairs' channel charge on the same edge, and every reference
+       sits behind rppd that brings it to 14 kohm with 10 fF, like the node. The pairs decide within
+       3.2 mV of the node's common mode at every corner.
+     - flash_gain at every corner, from the closed loop of transistors.
    * - F8
      - A third harmonic at -61 dBc in the typical sine run takes about 1.4 dB of SNDR.
      - medium
@@ -157,9 +173,14 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        and h3 = -59.6 dBc at reltol = 1e-3 on the same deck (SNDR 55.27 dB). Most of the harmonic
        follows the solver's tolerance, so it is a simulation error first. A source in the circuit
        below -69 dBc is not separated.
-     - sine at typical, tran_sndr_typ with the harmonics printed.
+     - sine at typical, tran_sndr_typ with the harmonics printed: {{CI:harm}} in the signoff run
+       of {{CI:commit}}.
    * - F9
      - The sine deck at slow finds no operating point, and looser tolerances stop at vref.
      - high
-     - F9_FIX
-     - F9_RUN
+     - The stops fall in the comparators' reset, where dl, dr and the tail had no DC path. ngspice
+       names vref only because it is the first free node of every rig. The comparator has reset
+       PMOS on dl and dr, and ota1_loop shunts its floating trim plates with 1 Gohm, so no operating
+       point needs the transient fallback.
+     - dc at slow, both inputs, completed at the project's setting. The sine deck at slow and fast,
+       outside CI: {{SINE:slowfast}}.
