@@ -224,6 +224,14 @@ Operating point of ota1_loop
    slow (0.24 dB). Shorting an unselected capacitor (a switch from its bottom plate to fp) would mend
    it in the cells, in integ1's schematic and layout alike.
 
+Operating point of the sine deck at slow
+   Run once outside CI on this release (sine, slow and fast, the project's setting), the sine deck
+   at fast found its operating point by dynamic gmin stepping, while at slow dynamic and true gmin
+   stepping and source stepping failed and ngspice's transient fallback found it. Both runs then
+   went on without a stop for about 18.5 CPU-minutes each (a quarter of the record) and were ended
+   for time, so neither printed its figures. The dc deck at slow, whose rig is the same apart from
+   the input, converges by gmin stepping with both inputs. The cause at slow is not found yet.
+
 Solver comparison
    Whole runs of the first-cut blocks (integ1 as schematic) on decks written by ``signoff sim`` at
    commit cc0fd2a, one thread a run, outside CI, CPU as ngspice's user time:

@@ -183,4 +183,6 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        PMOS on dl and dr, and ota1_loop shunts its floating trim plates with 1 Gohm, so no operating
        point needs the transient fallback.
      - dc at slow, both inputs, completed at the project's setting. The sine deck at slow and fast,
-       outside CI: {{SINE:slowfast}}.
+       outside CI: the operating point converges by gmin stepping at fast but needs the transient
+       fallback at slow, and both ran about a quarter of the record without a stop (design notes).
+       Open in signoff/pending.
