@@ -180,8 +180,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - The stops fall in the comparators' reset, where dl, dr and the tail had no DC path. ngspice
        names vref only because it is the first free node of every rig. The comparator has reset
-       PMOS on dl and dr, and ota1_loop shunts its floating trim plates with 1 Gohm, so no operating
-       point needs the transient fallback.
+       PMOS on dl and dr, and ota1_loop shunts its floating trim plates with 1 Gohm. The sine deck at
+       slow still needs the transient fallback for its operating point.
      - dc at slow, both inputs, completed at the project's setting. The sine deck at slow and fast,
        outside CI: the operating point converges by gmin stepping at fast but needs the transient
        fallback at slow, and both ran about a quarter of the record without a stop (design notes).
