@@ -390,19 +390,21 @@ Loop refit
    -67.2 dBc and x1 and x2 peaking at 0.36 and 0.61 FS (sine, typ). The third harmonic lies inside
    the -61 to -69 dBc of the runs before, so its source is still open. The dc runs at slow read
    0.00 %FS at both -0.5 and +0.5 FS (dc, slow). With the comparator's kickback capacitors and the
-   third refit they read +0.22 %FS at -0.5 FS and 0.00 %FS at +0.5 FS (dc, slow). The sine run has
-   not been repeated with that design.
+   third refit they read +0.22 %FS at -0.5 FS and 0.00 %FS at +0.5 FS (dc, slow). With that design
+   and the comparator's dl and dr resets, the signoff run of {{CI:commit}} reads {{CI:sinefinal}}.
 
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+ranges, on this release's circuits: ff at 1.08 V and 85 C with bcs passives (fast_low), ss at
+1.08 V and -40 C with bcs passives (slow_bcs), and ff at 1.32 V and 85 C with wcs passives
+(fast_wcs). The slow and cold crossing is the slow corner itself. ``make crossings`` runs them and
+writes the table below. Every figure met its row, so no case was added as a row.
+
+.. include:: crossings.rst
 
 Simulation cost
-   oriel_core holds 535 MOS devices: integ1 60, integ2 54, bias 50, dac 56, dac0 56, ladder 2,
-   seven comparators 133, seven retiming latches 112 (four kit NAND2 each) and clkgen 12. That is
-   over the 500 planned. On 32-cycle runs of the sine deck at typical, the transient took 2.45 CPU-s
-   per clock at reltol = 1e-3, 2.05 with trtol = 20 added, and 3.5 at reltol = 1e-4 with trtol = 20,
-   about 80 timepoints a clock at 4 Newton iterations each and 7.7 ms per iteration. The 64-cycle run
-   at slow that the plan asks for has not been run. In the signoff run of commit dcfe51b the sine
-   deck (1090 clocks at typical) took 66 minutes, 3.6 s per clock, and the wake deck at fast (oriel
-   with the logic as kit cells, 336 clocks) took 55 minutes, 9.9 s per clock. That run's spec check
-   took 4631 s, so CI takes about 80 minutes on 8 cores, over the 30 minutes aimed at. The 1.5 CPU-s
-   per clock target is not met. Fewer devices (dac0 without cascodes, a smaller retiming latch) are
-   the next step.
+---------------
+
+{{COST}}
