@@ -121,12 +121,12 @@ Results
 -------
 
 The results are kept in one table, in the README's Results section, with the run that made each
-figure. In the signoff run of {{CI:commit}}, at typical the macro converts a -6 dBFS sine at
-{{CI:sndr}} SNDR over 1024 codes with {{CI:power}} from both supplies and the reference, tracks DC
-inputs of -0.5 and +0.5 FS within {{CI:dcworst}} of full scale at every corner, and wakes to valid
-in {{CI:wake}}. Its power-down current is {{CI:pd}} at fast and 85 C.
+figure. In the signoff run of commit b55412e, at typical the macro converts a -6 dBFS sine at
+60.45 dB SNDR over 1024 codes with 1.65 mW from both supplies and the reference, tracks DC
+inputs of -0.5 and +0.5 FS within 0.45% of full scale at every corner, and wakes to valid
+in 0.81 us. Its power-down current is 3.40 uA at fast and 85 C.
 
 .. figure:: plots/spectrum_typ.png
 
    Output spectrum of the sine run at typical, 1024 codes with a Hann window, from the signoff run
-   of commit dcfe51b (``make plots`` after a signoff run draws it again).
+   of commit b55412e (``make plots`` after a signoff run draws it again).

@@ -206,7 +206,7 @@ Timestep too small in the comparators' reset
 
 Newton tolerance and the third harmonic
    At reltol = 1e-3 the sine run at typical read a third harmonic of -59.6 dBc against -68.9 dBc at
-   1e-4. reltol sets Newton's tolerance, reltol |v| + vntol, which is 0.6 mV at a 0.6 V virtual
+   1e-4. reltol sets Newton's tolerance, reltol abs(v) + vntol, which is 0.6 mV at a 0.6 V virtual
    ground. On 20 clocks of the sine deck, reltol = 1e-3 drifted x1 away from the 1e-4 run by about
    4 mV a clock, an error current integrated on the first integrator, even where its truncation
    tolerance was the same (trtol = 2). trtol widens only the truncation tolerance: trtol = 40 moved
@@ -219,8 +219,10 @@ Operating point of ota1_loop
    typical and converged only through ngspice's transient fallback. The unselected trim capacitors
    leave their bottom plates floating in both integrators, and the test bus floats behind its
    switches, with 1 Tohm of shunt as their only DC path. The deck now shunts every node with 1 Gohm
-   (1 nS, under 0.1% of the conductance of any node that sets a figure), and no operating point at
-   any corner needs the fallback. The figures move by at most 0.05%, except the open-loop gain at
+   (1 nS, under 0.1% of the conductance of any node that sets a figure), and in the runs made for
+   that change no operating point at any corner needed the fallback. The signoff run of commit
+   b55412e still notes the fallback for one operating point of ota1_loop and for the flash bench,
+   so the cause is not fully found (signoff/pending). The figures move by at most 0.05%, except the open-loop gain at
    slow (0.24 dB). Shorting an unselected capacitor (a switch from its bottom plate to fp) would mend
    it in the cells, in integ1's schematic and layout alike.
 
@@ -228,7 +230,7 @@ Operating point of the sine deck at slow
    Run once outside CI on this release (sine, slow and fast, the project's setting), the sine deck
    at fast found its operating point by dynamic gmin stepping, while at slow dynamic and true gmin
    stepping and source stepping failed and ngspice's transient fallback found it. Both runs then
-   went on without a stop for about 18.5 CPU-minutes each (a quarter of the record) and were ended
+   went on without a stop for about 18.5 CPU-minutes each (about a fifth of the record) and were ended
    for time, so neither printed its figures. The dc deck at slow, whose rig is the same apart from
    the input, converges by gmin stepping with both inputs. The cause at slow is not found yet.
 
@@ -260,7 +262,7 @@ Solver comparison
    reltol=1e-4 trtol=20 trap klu                          10725    85.0    2078      639   1.64822
    reltol=1e-4 trtol=100 gear klu                          8873    75.2    1670      431   1.64733
    reltol=1e-4 trtol=100 trap klu                          6646    56.7    1242      188   1.64786
-   reltol=1e-4 trtol=300 gear klu                         stopped at 126.1 ns
+   reltol=1e-4 trtol=300 gear klu                        --       --      --        --     stopped at 126.1 ns
    reltol=1e-4 trtol=1000 gear klu                         5898    51.4     872        6   1.65987
    reltol=2e-4 trtol=40 gear klu                           8999    78.3    1757      401   1.64731
    reltol=1e-3 trtol=2 gear klu                           12829   115.6    2772      826   1.64752
@@ -325,6 +327,10 @@ Input-referred offset of integ1 over its target
    read 1.30 mV over 40 samples, at 27 fF more on each virtual ground and an output common mode
    moved to 0.55 V, which needs the replica and the CMFB retuned and the layout redrawn. The row
    stays open (signoff/pending).
+   In the signoff run of commit b55412e the same 40-sample row read 1.38 mV and met its target,
+   with integ1 unchanged. Only the order of the devices that draw mismatch differed, because the
+   library's comparator gained devices, so the two figures show how far a 40-sample sigma moves
+   between draws. The row gates the figure at every run.
 
 Gate metal too close in the drawn integ1
    The first layout had 144 KLayout M2.b errors. With ``conn_gates`` and gate vias, Magic's
@@ -391,7 +397,7 @@ Loop refit
    the -61 to -69 dBc of the runs before, so its source is still open. The dc runs at slow read
    0.00 %FS at both -0.5 and +0.5 FS (dc, slow). With the comparator's kickback capacitors and the
    third refit they read +0.22 %FS at -0.5 FS and 0.00 %FS at +0.5 FS (dc, slow). With that design
-   and the comparator's dl and dr resets, the signoff run of {{CI:commit}} reads {{CI:sinefinal}}.
+   and the comparator's dl and dr resets, the signoff run of commit b55412e reads 60.45 dB SNDR at 1.653 mW, h2 = -78.3 dBc, h3 = -70.9 dBc and x1 and x2 peaking at 0.34 and 0.58 FS (sine, typ).
 
 Crossings
 ---------
@@ -407,4 +413,28 @@ writes the table below. Every figure met its row, so no case was added as a row.
 Simulation cost
 ---------------
 
-{{COST}}
+The CPU time of every ngspice run of the clean-clone CI of commit b55412e, read from each process
+while it ran (to within 15 s, so runs under 15 s read about zero), on 8 cores at the project's
+setting (reltol = 1e-4, trtol = 20, gear, SPARSE):
+
+========================  =====  =========  ========  ===========
+Bench                     Runs   Runs read  CPU-min   Longest run
+========================  =====  =========  ========  ===========
+wake                      3      3          204.4     75.5 min
+sine                      1      1          94.2      94.2 min
+dc                        6      6          88.5      16.3 min
+flash                     3      3          11.5      4.4 min
+dac_match                 20     20         5.4       0.4 min
+bias_start                3      3          2.8       1.0 min
+ota1_loop, both configs   4      4          2.7       1.2 min
+pd                        1      1          2.5       2.5 min
+integ1_offset             40     28         2.4       0.2 min
+comparator_offset         25     20         1.4       0.2 min
+fault_miller_half         2      2          0.9       0.7 min
+========================  =====  =========  ========  ===========
+
+The trim search's own ngspice runs were not read this way. ``.ci/run`` printed 25862 s of user and
+52 s of system time in all, 432 CPU-minutes, and 6231 s of wall time, against the budget of
+150 CPU-minutes with no run over 35 minutes (signoff/pending). The sine and wake runs alone are
+69% of the CPU. The cut that remains open is the solver: trtol = 100 takes 0.70 of the
+iterations, but it needs the comparators' reset to leave no node floating (solver comparison).

@@ -20,15 +20,15 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        past the supply. Clipping costs over 20 dB and no DC row sees it.
      - high
      - tau2 = 2T (R2 = 40 kohm), a2 = 2, Ra = Rb = 8 kohm.
-     - The sine bench prints x1_peak_fs and x2_peak_fs: {{CI:xpeaks}} at typical in the signoff run
-       of {{CI:commit}}. The model's output limits are not built yet.
+     - The sine bench prints x1_peak_fs and x2_peak_fs: 0.34 and 0.58 FS at typical in the signoff run
+       of commit b55412e. The model's output limits are not built yet.
    * - R2
      - At fast and 85 C a free-running clock into the synchroniser and clock buffers draws 10 to
        16 uA in power-down.
      - high
      - The first gate on clk is a NAND with pd_n (clkgen), and the synchroniser is clocked after it
        and cleared by pd.
-     - pd bench, row pd_current at fast: {{CI:pd}} in the signoff run of {{CI:commit}}, after both
+     - pd bench, row pd_current at fast: 3.40 uA in the signoff run of commit b55412e, after both
        OTAs got a power-down input that parks the first-stage outputs high and the load-mirror gates
        low (13.6 uA before).
    * - R3
@@ -37,13 +37,13 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - Floating rppd ladder fed by a source and a sink mirrored from the replica loop, centred on
        vref.
-     - flash_gain at every corner, from the closed loop of transistors: {{CI:gain}}.
+     - flash_gain at every corner, from the closed loop of transistors: 0.979 at typical, 0.986 at slow and 1.003 at fast.
    * - R4
      - UGB follows 1/(RC) of rppd and cmim, so 250 MHz at typical is under 210 MHz at slow.
      - high
      - Design integ1 for at least 240 MHz at slow and 60 deg at fast.
-     - ota1_loop, rows ota1_ugb and ota1_pm on the extracted integ1: {{CI:ota1}} in the signoff run
-       of {{CI:commit}}.
+     - ota1_loop, rows ota1_ugb and ota1_pm on the extracted integ1: 230.1 MHz and 68.2 deg at slow, 350.4 MHz and 65.0 deg at fast in the signoff run
+       of commit b55412e.
    * - R5
      - A loop bench without the next stage reads the phase margin high.
      - medium
@@ -62,7 +62,7 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - Units sized for 0.2%, a fast-charge branch for the first 16 cycles, and the settle count
        taken from the slow-corner transient with 30% margin.
-     - bias_start, loaded by both DACs, the ladder and both integrators: {{CI:bias}}, and
+     - bias_start, loaded by both DACs, the ladder and both integrators: 363, 367 and 366 ns at typical, slow and fast, and
        settle_margin. The wake bench does not print the DAC unit current at valid yet.
    * - R8
      - With the sequencer as RTL in the analog run, the wake time is true by construction and the
@@ -78,13 +78,13 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - medium
      - Hann window, signal bins 6 to 8, noise bins 2 to 5 and 9 to 32. The transistor row is
        55 dB at typical and the binding SNDR rows are the model's over 16384 codes.
-     - tests/test_measure.py (known answers), tran_sndr_typ: {{CI:sndr}} at typical.
+     - tests/test_measure.py (known answers), tran_sndr_typ: 60.45 dB at typical.
    * - R10
      - 740 MOS in the core at 2.2 to 3 CPU-s per clock put CI past its time.
      - medium
      - At most 500 MOS and 1.5 CPU-s per clock in oriel_core, sine at typical only, faults aimed at
        short benches.
-     - Recorded in the design notes: {{CI:cpu}} CPU-minutes of CI. Not met (signoff/pending), and the
+     - Recorded in the design notes: 432 CPU-minutes of CI. Not met (signoff/pending), and the
        64-cycle run at slow is not run.
    * - S1
      - The code pins are simulated on transistors only at zero input, where inverted or permuted
@@ -92,7 +92,7 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - The wake bench steps the input to +0.5 FS after the 64 zero-input codes and decodes the
        code pins.
-     - wake bench, own row code_pins at every corner: {{CI:pins}}.
+     - wake bench, own row code_pins at every corner: 0.00, 0.45 and 0.00 %FS at typical, slow and fast.
    * - S2
      - Powering up with pd low leaves the synchroniser and counter in arbitrary states, so valid
        can rise before the bias has settled, or the macro can stay dark.
@@ -111,7 +111,7 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        0.5 ns decision at slow and the node's pole, 0.12 step needs a step of about 62 mV, which
        needs a larger first-integrator swing and a redrawn integ1, not done in this release.
      - Row comparator_offset_sigma, 25 samples at typical: 0.140 step before the dl and dr resets,
-       {{CI:offset}} in the signoff run of {{CI:commit}}. Open in signoff/pending.
+       0.140 step in the signoff run of commit b55412e. Open in signoff/pending.
    * - F2
      - The production trim window starts 11 ns before the integrators leave reset, and the flash's
        retimed bits switch the DAC pairs inside the window, so the procedure mis-trims every part.
@@ -129,8 +129,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        reltol stays 1e-4 because Newton's tolerance sets the third harmonic. trtol = 100 with KLU
        takes 0.70 of the iterations but still stops in the comparators' reset at slow, so CI keeps
        trtol = 20.
-     - The CPU time that .ci/run prints and the cost table in the design notes: {{CI:cpu}} CPU-minutes
-       on a clean clone of {{CI:commit}}. Not met, listed in signoff/pending.
+     - The CPU time that .ci/run prints and the cost table in the design notes: 432 CPU-minutes
+       on a clean clone of commit b55412e. Not met, listed in signoff/pending.
    * - F4
      - bias_start loads the OTA bias lines with a small diode, so it cannot see the 11 and 5 pF of
        gate that the integrators put on ib1 and ib2.
@@ -155,7 +155,7 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        dac0 on the summing node and the timing taken from ck. flash_gain gates the gain at every
        corner, and the third refit (Ra 7.53 kohm, Rb 8.53 kohm, thresholds at 0.855, dac0 unit
        3.84 uA) is applied with its inputs in doc/loop_fit_typ.json.
-     - flash_gain at every corner ({{CI:gain}}) and at the crossings (design notes). loop_params at
+     - flash_gain at every corner (0.979 at typical, 0.986 at slow and 1.003 at fast) and at the crossings (design notes). loop_params at
        typical feeds ``make refit``.
    * - F7
      - Kickback holds the summing node at 0.35 V and the ladder taps at 0.44 to 0.48 V while the
@@ -173,16 +173,16 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        and h3 = -59.6 dBc at reltol = 1e-3 on the same deck (SNDR 55.27 dB). Most of the harmonic
        follows the solver's tolerance, so it is a simulation error first. A source in the circuit
        below -69 dBc is not separated.
-     - sine at typical, tran_sndr_typ with the harmonics printed: {{CI:harm}} in the signoff run
-       of {{CI:commit}}.
+     - sine at typical, tran_sndr_typ with the harmonics printed: h2 = -78.3 dBc and h3 = -70.9 dBc at 60.45 dB in the signoff run
+       of commit b55412e.
    * - F9
      - The sine deck at slow finds no operating point, and looser tolerances stop at vref.
      - high
      - The stops fall in the comparators' reset, where dl, dr and the tail had no DC path. ngspice
        names vref only because it is the first free node of every rig. The comparator has reset
-       PMOS on dl and dr, and ota1_loop shunts its floating trim plates with 1 Gohm. The sine deck at
-       slow still needs the transient fallback for its operating point.
+       PMOS on dl and dr, and ota1_loop shunts its floating trim plates with 1 Gohm. signoff still
+       notes the transient fallback for ota1_loop and flash, and the sine deck at slow needs it too.
      - dc at slow, both inputs, completed at the project's setting. The sine deck at slow and fast,
        outside CI: the operating point converges by gmin stepping at fast but needs the transient
-       fallback at slow, and both ran about a quarter of the record without a stop (design notes).
+       fallback at slow, and both ran about a fifth of the record without a stop (design notes).
        Open in signoff/pending.
