@@ -134,11 +134,10 @@ Comparator decision time at slow
    because the pairs decided at 0.40 V and q fell only after qb had risen through the second NAND.
    With the kickback capacitors the pairs decide near 0.57 V, and small inverters on ol and or drive
    NMOS pull-downs on q and qb, so q falls one gate after or. The decision took 0.44 ns rising and
-   0.49 ns falling at slow (8-clock runs of the flash rig at +-5 mV). The resets on dl and dr (see
+   0.49 ns falling at slow (8-clock runs of the flash rig at +-5 mV). Resets on dl and dr (see
    "Timestep too small in the comparators' reset") start each decision with dl and dr at vdda, and
-   the same rig then reads 0.48 ns rising and 0.54 ns falling, over the 0.5 ns planned. The
-   retiming latch loads only when ck falls, 3.125 ns after the rise, so the loop delay does not
-   change and the resets stay.
+   the same rig then read 0.48 ns rising and 0.54 ns falling, over the 0.5 ns planned, so they are
+   not fitted in this release.
 
 
 Output latch hysteresis
@@ -199,10 +198,15 @@ Timestep too small in the comparators' reset
    its name says nothing about the cause (the earlier "trouble with node clk" is the next free node
    of the wake deck). Swapping suspects one at a time (the 55 mohm in each cap_cmim unit of the
    extraction, 200 ps clock edges, 1 Gohm on every node, the decoupling behind the pin, the order of
-   the rig's lines) each passed the stop and moved it elsewhere. The comparator now has reset PMOS
-   of 0.52 um / 0.13 um on dl and dr, as on ol and or, so no latch node floats while ck is low. With
+   the rig's lines) each passed the stop and moved it elsewhere. Reset PMOS of 0.52 um / 0.13 um on
+   dl and dr, as on ol and or, leave no latch node of the pairs floating while ck is low, and with
    them the whole dc run at slow, dcin = -0.5, completed at the project's setting with an error of
-   0.00%.
+   0.00% (on the comparator with kickback capacitors and the first-cut ladder). They cost decision
+   time at slow (0.48 and 0.54 ns) and offset (7.81 mV against 6.83 mV in the same 25-sample run),
+   so they are not fitted in this release. The signoff run of commit b55412e, without them, completed
+   every run at the project's setting, including both dc runs at slow. Because any small change of
+   the circuit moves the steps, that shows no margin, and the stop stays a hazard until the
+   comparator's reset leaves no node without a DC path.
 
 Newton tolerance and the third harmonic
    At reltol = 1e-3 the sine run at typical read a third harmonic of -59.6 dBc against -68.9 dBc at
@@ -247,7 +251,7 @@ Solver comparison
    reltol=5e-4 trtol=20 gear klu                           not run                      406 s, error 0.00%
    ======================================================  ===========================  ===========================
 
-   Short runs of this release's blocks before the comparator's dl and dr resets: 20 clocks of the
+   Short runs of this release's blocks before the kickback capacitors: 20 clocks of the
    sine deck at typical (145 ns), transient iterations, CPU-s on a machine that ran 20 to 30
    simulations at once (about 10% of noise between repeats), timepoints accepted and rejected, and
    the power over the last 14 clocks:
@@ -277,12 +281,13 @@ Solver comparison
    Whole runs with ``reltol=1e-4 trtol=100 gear klu`` (0.70 of the iterations) and at most 0.2 ns a
    step: the dc runs at fast read 0.4464% and 0.00% (0.2232% and 0.00% at the project's setting,
    one code of 128 apart) in 547 and 553 CPU-s, and both dc runs at slow completed in 584 and 600
-   CPU-s, but the wake run at slow stopped at 830.5 ns. With this release's comparator (dl and dr
-   resets), ladder and refit, the same setting failed the dc run's operating point at slow
+   CPU-s, but the wake run at slow stopped at 830.5 ns. With this release's comparator, ladder and
+   refit, the same setting failed the dc run's operating point at slow
    (dcin = -0.5) and stopped the wake run at slow at 205.7 ns, 1.8 ns after the clock fell, in the
    comparators' reset again. There the tail and the output latch's stack nodes (sl, sr) still have
-   no DC path, which is the candidate not yet tried. CI therefore keeps ``reltol=1e-4 trtol=20 method=gear`` with SPARSE, and stays
-   over its CPU budget (signoff/pending). The next steps are resets for the tail and the stack nodes,
+   no DC path, as do dl and dr without their resets. CI therefore keeps ``reltol=1e-4 trtol=20
+   method=gear`` with SPARSE, and stays over its CPU budget (signoff/pending). The next steps are a
+   reset for every latch node that does not cost the decision time,
    after which trtol = 100 with KLU and the trap rule at trtol = 100 (0.52 of the CPU on 20 clocks
    at the same power) can be run whole again.
 
@@ -397,7 +402,8 @@ Loop refit
    the -61 to -69 dBc of the runs before, so its source is still open. The dc runs at slow read
    0.00 %FS at both -0.5 and +0.5 FS (dc, slow). With the comparator's kickback capacitors and the
    third refit they read +0.22 %FS at -0.5 FS and 0.00 %FS at +0.5 FS (dc, slow). With that design
-   and the comparator's dl and dr resets, the signoff run of commit b55412e reads 60.45 dB SNDR at 1.653 mW, h2 = -78.3 dBc, h3 = -70.9 dBc and x1 and x2 peaking at 0.34 and 0.58 FS (sine, typ).
+   the signoff run of commit b55412e reads 60.45 dB SNDR at 1.653 mW, h2 = -78.3 dBc, h3 = -70.9 dBc
+   and x1 and x2 peaking at 0.34 and 0.58 FS (sine, typ).
 
 Crossings
 ---------

@@ -110,8 +110,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        clkgen and loaded by its retiming latch. The input pairs give 5.65 of 6.83 mV. Within the
        0.5 ns decision at slow and the node's pole, 0.12 step needs a step of about 62 mV, which
        needs a larger first-integrator swing and a redrawn integ1, not done in this release.
-     - Row comparator_offset_sigma, 25 samples at typical: 0.140 step before the dl and dr resets,
-       0.140 step in the signoff run of commit b55412e. Open in signoff/pending.
+     - Row comparator_offset_sigma, 25 samples at typical: 0.140 step in the signoff run of commit
+       b55412e, 0.160 with dl and dr resets (not fitted). Open in signoff/pending.
    * - F2
      - The production trim window starts 11 ns before the integrators leave reset, and the flash's
        retimed bits switch the DAC pairs inside the window, so the procedure mis-trims every part.
@@ -179,10 +179,12 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - The sine deck at slow finds no operating point, and looser tolerances stop at vref.
      - high
      - The stops fall in the comparators' reset, where dl, dr and the tail had no DC path. ngspice
-       names vref only because it is the first free node of every rig. The comparator has reset
-       PMOS on dl and dr, and ota1_loop shunts its floating trim plates with 1 Gohm. signoff still
+       names vref only because it is the first free node of every rig. Reset PMOS on dl and dr mend
+       the stop but cost decision time and offset, and are not fitted. ota1_loop shunts its
+       floating trim plates with 1 Gohm. signoff still
        notes the transient fallback for ota1_loop and flash, and the sine deck at slow needs it too.
-     - dc at slow, both inputs, completed at the project's setting. The sine deck at slow and fast,
+     - dc at slow, both inputs, completed at the project's setting in the signoff run of commit
+       b55412e, and with dl and dr resets in a run outside CI. The sine deck at slow and fast,
        outside CI: the operating point converges by gmin stepping at fast but needs the transient
        fallback at slow, and both ran about a fifth of the record without a stop (design notes).
        Open in signoff/pending.
