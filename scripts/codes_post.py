@@ -22,10 +22,7 @@ def thermometer_codes(path, count, first_rise=FIRST_RISE, release=RELEASE):
     The retimed bits change on the falling edge, so the sample is taken an eighth of a period
     before the next rise, where the logic registers them.
     """
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 14 or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: expected 7 pairs of time and voltage columns")
-    times, bits = table[:, 0], table[:, 1::2]
+    times, bits = measure.read_pairs(path, measure.LEVELS)
     first = int(np.ceil((release - first_rise) / PERIOD))
     samples = first_rise + (first + np.arange(count)) * PERIOD + 7 * PERIOD / 8
     return measure.sample_high(times, bits, samples, bits.max() / 2).sum(axis=1)

@@ -21,14 +21,6 @@ SAMPLE_LEAD = 0.1e-9
 SLOPE_SPAN = 0.2e-9
 
 
-def read_pairs(path, count):
-    """Time and the values of `count` vectors written by wrdata."""
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 * count or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: expected {count} pairs of time and value columns")
-    return table[:, 0], table[:, 1::2]
-
-
 def rising_edges(times, clock):
     """Times at which the clock rises through half its high level."""
     half = clock.max() / 2
@@ -67,7 +59,7 @@ def threshold(values, high):
 
 
 def flash_figures(node_path, bits_path, scale, release):
-    times, node = read_pairs(node_path, 10)
+    times, node = measure.read_pairs(node_path, 10)
     clock, qp, qn, middle, taps = node[:, 0], node[:, 1], node[:, 2], node[:, 3], node[:, 4:]
     edges = rising_edges(times, clock)
     edges = edges[(edges > release + PERIOD) & (edges + PERIOD < times[-1])]
@@ -75,7 +67,7 @@ def flash_figures(node_path, bits_path, scale, release):
         raise ValueError(f"only {edges.size} clock edges after the release")
 
     difference = at_edges(times, qp - qn, edges)
-    bit_times, bits = read_pairs(bits_path, LEVELS)
+    bit_times, bits = measure.read_pairs(bits_path, LEVELS)
     high = measure.sample_high(bit_times, bits, edges + 7 * PERIOD / 8, bits.max() / 2)
 
     ideal = ideal_thresholds(scale)
@@ -158,7 +150,7 @@ def regression(target, columns):
 
 def params_figures(path, release, step=5e-12):
     names = ["ck", "qp", "qn", "o1p", "o1n", "o2p", "o2n", "inp", "inn", "idacp", "idacn", "idac0p", "idac0n"]
-    times, table = read_pairs(path, len(names))
+    times, table = measure.read_pairs(path, len(names))
     wave = dict(zip(names, table.T))
     edges = rising_edges(times, wave["ck"])
     edges = edges[(edges > release + 2 * PERIOD) & (edges + PERIOD < times[-1])]

@@ -12,6 +12,14 @@ SIGNAL_BINS = (6, 8)
 NOISE_BINS = ((2, 5), (9, 32))
 
 
+def read_pairs(path, count):
+    """Time and the values of `count` vectors written by wrdata."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * count or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: expected {count} pairs of time and value columns")
+    return table[:, 0], table[:, 1::2]
+
+
 def level(codes):
     """Quantizer output v in units of full scale, from the count of comparators high."""
     codes = np.asarray(codes, dtype=float)

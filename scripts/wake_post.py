@@ -17,10 +17,7 @@ AFTER_VALID, SETTLE, AFTER_STEP = 64, 32, 64
 
 
 def read_pins(path):
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 8 or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: expected 4 pairs of time and voltage columns")
-    return table[:, 0], table[:, 1::2]
+    return measure.read_pairs(path, 4)
 
 
 def pin_codes(times, pins, cycles, supply):
