@@ -6,24 +6,23 @@ import csv
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import results_table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/crossings.toml"
-LIMITS = ("signoff/oriel.limits.toml", "signoff/oriel.toml")
+LIMITS = results_table.LIMITS
 CORNERS = ("fast_low", "slow_bcs", "fast_wcs")
 BENCHES = ("ota1_loop", "ota2_loop", "replica_loop", "bias_start", "flash", "trim", "pd")
 
 
 def limits(paths=LIMITS):
     """min and max of every row, by row name, from the limits and the configuration."""
-    rows = {}
-    for path in paths:
-        for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
-            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("stretch", False))
-    return rows
+    return {spec["name"]: (spec.get("min"), spec.get("max"), spec.get("stretch", False))
+            for spec in results_table.rows(paths)}
 
 
 def read_values(path):
