@@ -19,7 +19,7 @@ cref vref 0 100p
 vclk clk_s 0 pulse(0 {vdd} {period/8-25p} 50p 50p {period/2-50p} {period})
 rclk clk_s clk 50
 vpd pd 0 0
-xclock vddd 0 clk pd ck ckb clkgen
+xclock vddd 0 clk pd 0 ck ckb clkgen
 
 * the other six comparators on ck (tail gate and kickback capacitors, about 55 fF each) and
 * ten logic flops

@@ -19,3 +19,8 @@ catp atp 0 1p
 catn atn 0 1p
 
 .nodeset v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6 v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.vgp2)=0.6 v(xdut.vgn2)=0.6 v(xdut.qp)=0.6 v(xdut.qn)=0.6
+
+* Unselected trim capacitors and the comparators' latch nodes in reset have no DC path, so every
+* node gets 1 Gohm to ground. With 1 Tohm the operating point at slow needed the transient fallback;
+* with 1 Gohm source stepping finds it. Each shunt draws 0.6 nA at the common mode.
+.option rshunt=1e9

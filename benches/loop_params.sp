@@ -1,6 +1,7 @@
 loop_params: loop delay, summing-node time constant and integrator gains in the loop, transistors
 .include ../spice/flash.spice
 .include pins.inc
+.option rshunt=1e9
 
 * The core's blocks are placed here rather than through oriel_core, so that ammeters can sit in
 * the outputs of both DACs. The connections are exactly those of oriel_core.
@@ -21,7 +22,7 @@ vinp inp_s 0 pwl(0 {0.6-0.4*span} {release} {0.6-0.4*span} {release+cycles*perio
 vinn inn_s 0 pwl(0 {0.6+0.4*span} {release} {0.6+0.4*span} {release+cycles*period} {0.6-0.4*span})
 
 * the core
-xclock vddd 0 clk pd ck ckb clkgen
+xclock vddd 0 clk pd 0 ck ckb clkgen
 xbias vdda 0 vref bias_en fast_charge dac_en ib1 ib2 dbp dbpc dbnc dbn replica replica bias
 xint1 inp inn o1p o1n o1p o1n vgp vgn cm1 cm1 vref ib1 trim0 trim1 trim2 trim3 rst tsel atn atp bias_en vdda 0 integ1
 xint2 o1n o1p o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst bias_en vdda 0 integ2

@@ -25,7 +25,3 @@ vt0 trim0 0 {b0*vdd}
 vt1 trim1 0 {b1*vdd}
 vt2 trim2 0 {b2*vdd}
 vt3 trim3 0 {b3*vdd}
-
-* Unselected trim capacitors and nodes that power-down leaves open have no DC path, so every node
-* gets 1 Tohm to ground for the operating point.
-.option rshunt=1e12

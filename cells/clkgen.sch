@@ -8,6 +8,7 @@ C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vddd}
 C {devices/iopin.sym} -300 -280 0 0 {name=p2 lab=vssd}
 C {devices/ipin.sym} -300 -260 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -300 -240 0 0 {name=p4 lab=pd}
+C {devices/ipin.sym} -300 -180 0 0 {name=p7 lab=tmode}
 C {devices/opin.sym} -300 -220 0 0 {name=p5 lab=ck}
 C {devices/opin.sym} -300 -200 0 0 {name=p6 lab=ckb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPpd l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -53,25 +54,46 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l30 lab=clk_n}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l31 lab=vssd}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l32 lab=vssd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -70 0 1 {name=l33 lab=ckb}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l33 lab=ckd}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l34 lab=clk_b1}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l35 lab=vddd}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l36 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 70 0 1 {name=l37 lab=ckb}
+C {devices/lab_pin.sym} 1120 70 0 1 {name=l37 lab=ckd}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l38 lab=clk_b1}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l39 lab=vssd}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l40 lab=vssd}
-T {ckb: seven retiming stages (14 gate inputs)} 1040 180 0 0 0.25 0.25 {}
+T {ckd drives only the ck buffer} 1040 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MP3 l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -70 0 1 {name=l41 lab=ck}
-C {devices/lab_pin.sym} 1380 -100 0 0 {name=l42 lab=ckb}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l42 lab=ckd}
 C {devices/lab_pin.sym} 1420 -130 0 1 {name=l43 lab=vddd}
 C {devices/lab_pin.sym} 1420 -100 0 1 {name=l44 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MN3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 70 0 1 {name=l45 lab=ck}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l46 lab=ckb}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l46 lab=ckd}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l47 lab=vssd}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l48 lab=vssd}
 T {ck: seven comparators (about 25 ff each), ten flops and the route, about 250 ff} 1340 180 0 0 0.25 0.25 {}
-T {ck is taken after ckb, so the retiming latches close before the comparators evaluate} 800 260 0 0 0.25 0.25 {}
+T {ck is taken a stage after clk_b1 like ckb, so the retiming latches close before the comparators evaluate} 800 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MPt l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l49 lab=nor_mid}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l50 lab=tmode}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=l51 lab=vddd}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l52 lab=vddd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPr l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l53 lab=ckb}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l54 lab=clk_b1}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l55 lab=nor_mid}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=l56 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=MNr l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 70 0 1 {name=l57 lab=ckb}
+C {devices/lab_pin.sym} 1680 100 0 0 {name=l58 lab=clk_b1}
+C {devices/lab_pin.sym} 1720 130 0 1 {name=l59 lab=vssd}
+C {devices/lab_pin.sym} 1720 100 0 1 {name=l60 lab=vssd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=MNt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l61 lab=ckb}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l62 lab=tmode}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l63 lab=vssd}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l64 lab=vssd}
+T {ckb: seven retiming stages (14 gate inputs), held low in tmode so the retimed bits stay frozen} 1640 180 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@
 + trim0 trim1 trim2 trim3 ck t1 t2 t3 t4 t5 t6 t7
 
 * clock gate and bias
-xclock vddd vssd clk pd ck ckb clkgen
+xclock vddd vssd clk pd tsel ck ckb clkgen
 xbias vdda vssa vref bias_en fast_charge dac_en ib1 ib2 dbp dbpc dbnc dbn replica replica bias
 
 * integrators; both invert, so x1 = v(o1n) - v(o1p) and x2 = v(o2n) - v(o2p)
