@@ -10,6 +10,8 @@ PERIOD = 6.25e-9
 FIRST_RISE = PERIOD / 8
 SIGNAL_BINS = (6, 8)
 NOISE_BINS = ((2, 5), (9, 32))
+BAND = 5e6
+SINE_FREQUENCY = 1.1e6
 
 
 def read_pairs(path, count):
@@ -30,9 +32,27 @@ def level(codes):
     return (2 * codes - LEVELS) / LEVELS
 
 
-def sndr_db(codes, record=RECORD):
-    """SNDR of the last `record` codes."""
-    return spectrum_sndr_db(level(codes), record)
+def sine_bin(record, frequency=SINE_FREQUENCY, period=PERIOD):
+    """The odd bin nearest the frequency, so that a sine is coherent with a record of a power of two."""
+    if record < 64:
+        raise ValueError(f"a record of {record} codes is too short for a sine")
+    return 2 * int(round((frequency * record * period - 1) / 2)) + 1
+
+
+def tone_bins(record, signal_bin, band=BAND, period=PERIOD):
+    """Signal bins (the tone's and one either side, for the Hann window) and the noise bins of the band
+    from bin 2 up, for a record of any length."""
+    top = int(band * record * period + 1e-9)
+    if not 3 <= signal_bin <= top - 2:
+        raise ValueError(f"bin {signal_bin} lies outside the band of a {record}-code record (bins 3 to {top - 2})")
+    return (signal_bin - 1, signal_bin + 1), ((2, signal_bin - 2), (signal_bin + 2, top))
+
+
+def sndr_db(codes, record=RECORD, signal_bin=None):
+    """SNDR of the last `record` codes, with the tone at `signal_bin` (the sine bench's bin by default)."""
+    if signal_bin is None:
+        signal_bin = sine_bin(record)
+    return spectrum_sndr_db(level(codes), record, *tone_bins(record, signal_bin))
 
 
 def spectrum_sndr_db(values, record=RECORD, signal_bins=SIGNAL_BINS, noise_bins=NOISE_BINS):
