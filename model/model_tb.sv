@@ -20,7 +20,7 @@ module model_tb;
 
   // stimulus
   int codes, burst_codes, bin, handle;
-  real amplitude, burst_amplitude, level_dbfs, dc, frequency, half_period, start;
+  real amplitude, burst_amplitude, level_dbfs, dc, frequency, half_period, start, phase;
   real x1_peak, x2_peak;
   logic sine;
   logic recording = 1'b0;
@@ -33,6 +33,7 @@ module model_tb;
     if (sine) begin
       if (!$value$plusargs("bin=%d", bin) || bin < 1) $fatal(1, "model_tb: a sine needs +bin=B");
       amplitude = FULL_SCALE * 10.0 ** (level_dbfs / 20.0);
+      if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
     end else if (!$value$plusargs("dc=%f", dc)) begin
       $fatal(1, "model_tb: give +amplitude_dbfs=A +bin=B or +dc=D");
     end
@@ -61,8 +62,8 @@ module model_tb;
       now = $realtime;
       #(refresh_at * 1e9 - now);
       if (!sine) u = dc * FULL_SCALE;
-      else if (refresh_at < start + burst_codes * loop.period) u = burst_amplitude * $sin(2 * PI * frequency * (refresh_at - start));
-      else u = amplitude * $sin(2 * PI * frequency * (refresh_at - start));
+      else if (refresh_at < start + burst_codes * loop.period) u = burst_amplitude * $sin(2 * PI * frequency * (refresh_at - start) + phase);
+      else u = amplitude * $sin(2 * PI * frequency * (refresh_at - start) + phase);
       if (recording && (x1 > x1_peak || -x1 > x1_peak)) x1_peak = x1 < 0 ? -x1 : x1;
       if (recording && (x2 > x2_peak || -x2 > x2_peak)) x2_peak = x2 < 0 ? -x2 : x2;
       refresh_at += loop.period / 8;

@@ -54,13 +54,25 @@ module oriel_model (
     return now * 1e-9;
   endfunction
 
+  // a decimal number in full: sign, digits with at most one point, then an optional exponent
   function automatic bit is_number(input string text);
-    bit digit = 1'b0;
-    for (int i = 0; i < text.len(); i++) begin
-      if (text[i] >= "0" && text[i] <= "9") digit = 1'b1;
-      else if (text[i] != "." && text[i] != "e" && text[i] != "E" && text[i] != "+" && text[i] != "-") return 1'b0;
+    int i = 0;
+    int digits = 0;
+    int points = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    for (; i < text.len() && ((text[i] >= "0" && text[i] <= "9") || text[i] == "."); i++) begin
+      if (text[i] == ".") points++;
+      else digits++;
     end
-    return digit;
+    if (digits == 0 || points > 1) return 1'b0;
+    if (i == text.len()) return 1'b1;
+    if (text[i] != "e" && text[i] != "E") return 1'b0;
+    i++;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    if (i == text.len()) return 1'b0;
+    for (; i < text.len(); i++)
+      if (text[i] < "0" || text[i] > "9") return 1'b0;
+    return 1'b1;
   endfunction
 
   function automatic string name_of(input int index);

@@ -76,12 +76,12 @@ def noise_psd(path):
 
 
 def simulate(params, codes, out, simulator="verilator", amplitude_dbfs=None, signal_bin=None, dc=None,
-             burst_dbfs=None, burst_codes=0):
+             burst_dbfs=None, burst_codes=0, phase=0.0):
     """Run the testbench, return its codes and the lines that it printed."""
     program = build(simulator)
     plusargs = [f"+params={Path(params).resolve()}", f"+codes={codes}", f"+out={Path(out).resolve()}"]
     if dc is None:
-        plusargs += [f"+amplitude_dbfs={amplitude_dbfs}", f"+bin={signal_bin}"]
+        plusargs += [f"+amplitude_dbfs={amplitude_dbfs}", f"+bin={signal_bin}", f"+phase={phase}"]
     else:
         plusargs += [f"+dc={dc}"]
     if burst_dbfs is not None:
@@ -109,6 +109,7 @@ def main(argv=None):
     stimulus.add_argument("--amplitude-dbfs", type=float)
     stimulus.add_argument("--dc", type=float, help="DC input in units of full scale")
     parser.add_argument("--bin", type=int, help="the sine's bin (by default the odd bin nearest 1.1 MHz)")
+    parser.add_argument("--phase", type=float, default=0.0, help="the sine's phase at the first recorded code, rad")
     parser.add_argument("--burst-dbfs", type=float, help="another sine level over the first codes")
     parser.add_argument("--burst-codes", type=int, default=0)
     parser.add_argument("--out", required=True, type=Path)
@@ -124,7 +125,7 @@ def main(argv=None):
             measure.tone_bins(args.codes, signal_bin)
         density = noise_psd(args.params)
         codes, figures = simulate(args.params, args.codes, args.out, args.simulator, args.amplitude_dbfs,
-                                  signal_bin, args.dc, args.burst_dbfs, args.burst_codes)
+                                  signal_bin, args.dc, args.burst_dbfs, args.burst_codes, args.phase)
         if args.dc is None:
             print(f"sndr_db = {measure.sndr_db(codes, args.codes, signal_bin):.3f}")
             print(f"signal_bin = {signal_bin}")
