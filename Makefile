@@ -11,7 +11,7 @@ MAX_CTRL_CELLS := 60
 
 .PHONY: all setup build netlists logic layout layout-png test unit signoff refit plots crossings results clean
 
-all: setup build
+all: setup build model-typ
 	signoff sim $(CONFIG) sine --corner typ
 
 setup:
@@ -77,6 +77,24 @@ results:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup build
 	python3 scripts/crossings.py doc/crossings.rst
+
+# the real-number model at typical, from the typed-in parameters: spectrum and SNDR over 16384 codes,
+# and outside CI its level sweep, overload recovery and a 65536-code spectrum
+MODEL_PARAMS := model/params_typ.txt
+
+.PHONY: model-typ model-sweep
+
+model-typ:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib
+	@mkdir -p build/model
+	python3 scripts/model_run.py --params $(MODEL_PARAMS) --codes 16384 --amplitude-dbfs -6 --out build/model/typ_codes.txt
+	python3 scripts/plot_spectrum.py build/model/typ_codes.txt doc/plots/model_spectrum_typ.png --record 16384 \
+	  --title "model at typ, $(MODEL_PARAMS), 16384 codes,"
+
+model-sweep:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib
+	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --results doc/model_results.rst \
+	  --plot doc/plots/sndr_vs_level.png
 
 clean:
 	rm -rf build
