@@ -86,8 +86,9 @@ def write_plot(path, sweep, params):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    levels = [level for level, sndr, _ in sweep if sndr is not None]
-    sndrs = [sndr for _, sndr, _ in sweep if sndr is not None]
+    points = sorted({(level, sndr) for level, sndr, _ in sweep if sndr is not None})
+    levels = [level for level, _ in points]
+    sndrs = [sndr for _, sndr in points]
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(levels, sndrs, marker="o", markersize=3, linewidth=0.8)
     axes.set_xlabel("input level (dBFS)")
@@ -183,7 +184,7 @@ def write_results(path, rows, params, cpu):
              f"The model was run at typical from ``{params}`` with a -6 dBFS sine at the odd bin nearest 1.1 MHz",
              "unless stated, a Hann window and the record's own bins to 5 MHz. The level sweep and the",
              f"largest stable input use {CODES} codes a level. The whole sweep took {cpu:.0f} CPU-s.", "", rule,
-             "  ".join(title.ljust(width) for title, width in zip(("Figure", "Value", "Run"), widths)), rule]
+             "  ".join(title.ljust(width) for title, width in zip(("Figure", "Value", "Run"), widths)).rstrip(), rule]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines += [rule, ""]
     path.write_text("\n".join(lines))
