@@ -52,8 +52,13 @@ def main():
             if not path.is_file():
                 raise BenchError(f"no {path.relative_to(ROOT)}")
 
-        # the kit-cell netlist that the wake deck uses, rebuilt if the RTL moved
-        run(["make", "--no-print-directory", "logic"], work / "make_logic.log")
+        # the kit-cell netlist that the wake deck uses, which make logic builds
+        netlist = ROOT / "build/logic/oriel_ctrl.v"
+        if not netlist.is_file():
+            raise BenchError("no build/logic/oriel_ctrl.v (make logic)")
+        if any(netlist.stat().st_mtime < (ROOT / source).stat().st_mtime
+               for source in ("rtl/oriel_ctrl.sv", "scripts/synth_ctrl.tcl")):
+            raise BenchError("build/logic/oriel_ctrl.v is older than the RTL (make logic)")
 
         sequence = simulate("logic_tb", [ROOT / "model/oriel_model.sv", ROOT / "rtl/oriel_ctrl.sv",
                                          ROOT / "benches/logic_tb.sv"],
@@ -62,7 +67,7 @@ def main():
 
         reset_rtl = simulate("reset_rtl", [ROOT / "rtl/oriel_ctrl.sv", ROOT / "benches/reset_tb.sv"], work)
         reset_gates = simulate("reset_gates", [KIT_VERILOG / "sg13g2_udp.v", KIT_VERILOG / "sg13g2_stdcell.v",
-                                               ROOT / "build/logic/oriel_ctrl.v", ROOT / "benches/reset_tb.sv"],
+                                               netlist, ROOT / "benches/reset_tb.sv"],
                                work, defines=["GATES"])
         unknowns = count_figure(reset_rtl, "unknowns") + count_figure(reset_gates, "unknowns")
     except (BenchError, OSError) as error:
