@@ -78,5 +78,28 @@ results:
 crossings: setup build
 	python3 scripts/crossings.py doc/crossings.rst
 
+# oriel_ctrl through the kit's OpenROAD flow, and a picture of the routed block
+.PHONY: flow flow-png wake-phases
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/oriel_ctrl/base/6_final.gds
+
+flow:
+	bash flow/run.sh build/flow
+
+flow-png: flow
+	python3 scripts/plot_layout.py $(FLOW_GDS) doc/plots/oriel_ctrl_layout.png --width 480
+
+# pd released at eight phases of the clock at typ, outside CI. Each run takes about an hour of
+# CPU, so run it as make -j2 wake-phases.
+WAKE_PHASES := 0 1 2 3 4 5 6 7
+
+wake-phases: $(WAKE_PHASES:%=build/wake_phases/phase%/done)
+	python3 scripts/wake_phases.py build/wake_phases doc/wake_phases.rst
+
+build/wake_phases/phase%/done: benches/wake_phase.sp benches/wake_phases.toml | build
+	signoff sim benches/wake_phases.toml wake_phase --corner typ \
+	  --at release=$$(python3 scripts/wake_phases.py --release $*) --out build/wake_phases/phase$*
+	touch $@
+
 clean:
 	rm -rf build
