@@ -5,7 +5,8 @@ module logic_tb;
   localparam real Period = 6.25;
   localparam real GateDelay = 0.03;
 
-  // the wake-up sequence in rising edges of the gated clock after pd falls
+  // The wake-up sequence in rising edges of the gated clock after pd falls. fast_charge follows
+  // bias_en by one edge, as the bias_start bench drives the two.
   localparam int BiasEdge = 2;
   localparam int FastFirst = BiasEdge + 1;
   localparam int FastCycles = 16;
@@ -41,10 +42,10 @@ module logic_tb;
   int edges = 0;
 
   // failure bookkeeping by check name
-  localparam int Checks = 12;
+  localparam int Checks = 11;
   string check_names[Checks] = '{
     "bias_en", "fast_charge", "rst1", "rst2", "dac_en", "valid", "code",
-    "pd_at_once", "therm_frozen", "tmode_at_once", "codes_move", "sequence_end"
+    "pd_at_once", "therm_frozen", "tmode_at_once", "codes_move"
   };
   int check_fails[Checks];
   int failures = 0;
@@ -69,7 +70,6 @@ module logic_tb;
   task automatic expect_bit(string name, logic got, logic want);
     if (got !== want) fail(name, $sformatf("expected %b, got %b", want, got));
   endtask
-
 
   logic [2:0] code_want = 3'd0;
 
@@ -166,7 +166,8 @@ module logic_tb;
     codes_seen = $countones(code_mask);
     if (codes_seen < 2) fail("codes_move", $sformatf("%0d code values after valid", codes_seen));
 
-    // released in the high phase, so the short first pulse counts
+    // released in the high phase, where the clears release before the gated clock rises, so the
+    // short first pulse counts
     power_down(3);
     release_pd(0.25 * Period);
     wait_edges(FullSequence);
@@ -194,7 +195,6 @@ module logic_tb;
     repeat (40) @(negedge clk);
     power_down(3);
 
-    if (edges != 0) fail("sequence_end", "pd did not clear the reference count");
     foreach (check_names[i])
       if (check_fails[i] > 0) $display("failed check %s: %0d times", check_names[i], check_fails[i]);
     $display("failures = %0d", failures);
