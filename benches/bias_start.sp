@@ -37,10 +37,10 @@ rinp in inp 50
 rinn in inn 50
 
 * supply ramp with enable and reset following it, then power-down from 650 ns to 800 ns;
-* fast charge follows the sequencer, from the clock after the release for 16 cycles
+* fast charge rises with the enable, as the sequencer drives both, for 16 cycles
 vsup sup 0 pwl(0 0 100n {vdd})
 ven en_s 0 pwl(0 0 100n {vdd} 650n {vdd} 650.05n 0 800n 0 800.05n {vdd})
-vfc fc_s 0 pwl(0 0 100n {vdd} 200n {vdd} 200.05n 0 806.25n 0 806.3n {vdd} 906.25n {vdd} 906.3n 0)
+vfc fc_s 0 pwl(0 0 100n {vdd} 200n {vdd} 200.05n 0 800n 0 800.05n {vdd} 900n {vdd} 900.05n 0)
 ren en_s en 1k
 rfc fc_s fc 1k
 xa sup en fc sup vr inp inn dp dn rig

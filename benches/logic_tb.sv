@@ -5,10 +5,9 @@ module logic_tb;
   localparam real Period = 6.25;
   localparam real GateDelay = 0.03;
 
-  // The wake-up sequence in rising edges of the gated clock after pd falls. fast_charge follows
-  // bias_en by one edge, as the bias_start bench drives the two.
+  // the wake-up sequence in rising edges of the gated clock after pd falls
   localparam int BiasEdge = 2;
-  localparam int FastFirst = BiasEdge + 1;
+  localparam int FastFirst = BiasEdge;
   localparam int FastCycles = 16;
   localparam int ReleaseEdge = BiasEdge + 96;
   localparam int ValidEdge = ReleaseEdge + 32;

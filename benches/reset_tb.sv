@@ -102,7 +102,7 @@ module reset_tb;
       ctrl.sync_first = $random(seed);
       ctrl.sync_run = $random(seed);
       ctrl.count = $random(seed);
-      ctrl.fast_charge = $random(seed);
+      ctrl.valid = $random(seed);
       ctrl.code = $random(seed);
     end
   end

@@ -50,18 +50,19 @@ module oriel_ctrl #(
     end
   end
 
+  // valid is registered, so it rises ValidCycles after the reset release
   always_ff @(posedge clk or negedge pd_n) begin
     if (!pd_n) begin
-      fast_charge <= 1'b0;
+      valid <= 1'b0;
     end else begin
-      fast_charge <= sync_run && count < CountWidth'(FastCycles);
+      valid <= count == CountWidth'(LastCount);
     end
   end
 
   // Decoded straight from the count, which saturates and only ever rises, so these
-  // compares change once and do not glitch for the counts used here (96 and 127).
-  assign settled = count >= CountWidth'(SettleCycles);
-  assign valid   = count == CountWidth'(LastCount);
+  // compares change once and do not glitch for the counts used here (16 and 96).
+  assign fast_charge = sync_run && count < CountWidth'(FastCycles);
+  assign settled     = count >= CountWidth'(SettleCycles);
 
   assign bias_en = sync_run;
   assign rst1    = ~settled;
