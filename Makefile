@@ -1,4 +1,5 @@
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -72,7 +73,7 @@ plots:
 
 # the README's results table from the last signoff run's figures
 results:
-	python3 scripts/results_table.py build/signoff/oriel/spec/values.csv README.md
+	python3 scripts/results_table.py build/signoff/oriel/spec/values.csv README.md doc/datasheet.rst
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup build

@@ -26,7 +26,22 @@ def test_each_figure_lands_in_its_corner():
     assert dc[2:5] == ["", "0.2232, -0.4464", "0"]
     assert pd[2:5] == ["", "", "3.457"]
     assert power[1] == "at most 6 mW" and dc[1] == "-1 to 1 %FS"
-    assert dc[5] == "extracted" and dc[6] == "dc |"
+    assert dc[5] == "transistors, integ1 extracted" and dc[6] == "dc |"
+
+
+def test_model_and_compared_rows_name_their_source():
+    assert results_table.source({"name": "sndr_model", "figure": "model.sndr_db"}) == "model, from block runs"
+    assert results_table.source({"name": "model_agree", "figure": "dc.diff_pct"}) == "model against transistors"
+    assert results_table.source({"name": "ota2_pm", "figure": "ota2_loop.pm_deg"}) == "transistors, schematic"
+    with pytest.raises(ValueError):
+        results_table.source({"name": "odd", "figure": "unknown.x"})
+
+
+def test_rst_table_has_every_cell():
+    text = results_table.table(SPECS, results_table.read_values(CASES / "values_run.csv"), "rst")
+    block = text.split("* - dc_mean", 1)[1].split("* -", 1)[0].splitlines()
+    assert [entry.strip() for entry in block[1:8]] == [
+        "- -1 to 1 %FS", "-", "- 0.2232, -0.4464", "- 0", "- transistors, integ1 extracted", "- dc", ""]
 
 
 def test_row_without_figures_says_so():
@@ -50,3 +65,7 @@ def test_splice_needs_both_markers():
     assert results_table.splice(text, "new\n") == f"a\n{results_table.BEGIN}\nnew\n{results_table.END}\nb\n"
     with pytest.raises(ValueError):
         results_table.splice("a\nb\n", "new\n")
+    begin, end = results_table.MARKERS["rst"]
+    with pytest.raises(ValueError):
+        results_table.splice(text, "new\n", "rst")
+    assert results_table.splice(f"a\n{begin}\nold\n{end}\n", "new\n", "rst") == f"a\n{begin}\n\nnew\n{end}\n"
