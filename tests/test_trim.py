@@ -11,7 +11,7 @@ T = trim.PERIOD
 PD_FALL = T / 8 + 4 * T + T / 4
 
 
-def macro_run(tau, vin=0.08, release_edge=trim.RELEASE_EDGE, reset_delay=0.2e-9, stop_edge=104):
+def macro_run(tau, vin=0.06, release_edge=trim.RELEASE_EDGE, reset_delay=0.2e-9, stop_edge=106):
     """A clock, a reset that falls just after the counted edge and a bus that ramps from there."""
     times = np.arange(0, PD_FALL + stop_edge * T, T / 64)
     clock = np.where(((times - T / 8) % T) < T / 2, 1.2, 0.0)
@@ -23,40 +23,40 @@ def macro_run(tau, vin=0.08, release_edge=trim.RELEASE_EDGE, reset_delay=0.2e-9,
 
 
 def test_window_reads_the_ramp():
-    tau, instants, samples = trim.window_tau(*macro_run(6.6e-9), PD_FALL, 0.08)
+    tau, instants, samples = trim.window_tau(*macro_run(6.6e-9), PD_FALL, 0.06)
     assert tau == pytest.approx(6.6e-9, rel=1e-3)
     assert len(instants) == 4
-    assert instants[0] == pytest.approx(T / 8 + 5 * T + 98 * T + T / 2, abs=T / 64)
+    assert instants[0] == pytest.approx(T / 8 + 5 * T + 100 * T + T / 2, abs=T / 64)
 
 
 def test_window_catches_half_the_input():
-    tau, _, _ = trim.window_tau(*macro_run(6.6e-9), PD_FALL, 0.04)
+    tau, _, _ = trim.window_tau(*macro_run(6.6e-9), PD_FALL, 0.03)
     assert tau == pytest.approx(3.3e-9, rel=1e-3)
 
 
 def test_a_reset_released_an_edge_late_fails():
     with pytest.raises(ValueError, match="reset"):
-        trim.window_tau(*macro_run(6.6e-9, release_edge=99), PD_FALL, 0.08)
+        trim.window_tau(*macro_run(6.6e-9, release_edge=99), PD_FALL, 0.06)
 
 
 def test_a_falling_bus_fails():
     times, bus, clock, reset = macro_run(6.6e-9)
     with pytest.raises(ValueError, match="against"):
-        trim.window_tau(times, -bus, clock, reset, PD_FALL, 0.08)
+        trim.window_tau(times, -bus, clock, reset, PD_FALL, 0.06)
 
 
 def test_a_short_run_fails():
     with pytest.raises(ValueError, match="before the window"):
-        trim.window_tau(*macro_run(6.6e-9, stop_edge=100), PD_FALL, 0.08)
+        trim.window_tau(*macro_run(6.6e-9, stop_edge=102), PD_FALL, 0.06)
 
 
 def test_garbled_samples_fail():
     times, bus, clock, reset = macro_run(6.6e-9)
     bus[10] = np.nan
     with pytest.raises(ValueError, match="garbled"):
-        trim.window_tau(times, bus, clock, reset, PD_FALL, 0.08)
+        trim.window_tau(times, bus, clock, reset, PD_FALL, 0.06)
     with pytest.raises(ValueError, match="garbled"):
-        trim.window_tau(times[:-1], bus, clock, reset, PD_FALL, 0.08)
+        trim.window_tau(times[:-1], bus, clock, reset, PD_FALL, 0.06)
 
 
 def test_pick_code_by_the_bank_law():
@@ -73,3 +73,13 @@ def test_pick_code_clips_and_refuses_nonsense():
     assert trim.pick_code(0.5 * T * trim.RAMP_RATIO)[0] == 15
     with pytest.raises(ValueError):
         trim.pick_code(0.0)
+
+
+def test_both_polarities_cancel_the_offset():
+    # an offset of 3 mV adds to +vin and subtracts from -vin
+    plus = trim.window_tau(*macro_run(6.6e-9, vin=0.063), PD_FALL, 0.06)[0]
+    minus = trim.window_tau(*macro_run(6.6e-9, vin=0.057), PD_FALL, 0.06)[0]
+    assert plus == pytest.approx(6.6e-9 / 1.05, rel=1e-3)
+    assert trim.combined_tau(plus, minus) == pytest.approx(6.6e-9, rel=2e-3)
+    with pytest.raises(ValueError):
+        trim.combined_tau(plus, -minus)
