@@ -358,6 +358,38 @@ One trim code for two integrators after drawing
    every code while integ2 did not. C0 is 24 units of 3.48 um, and both time constants are within
    2.6% after trim at every corner.
 
+Valid one cycle early
+   The sequencer's testbench found valid at the 129th rising edge after pd falls and integ1's reset
+   released at the 98th, 31 cycles apart instead of 32. Both were decoded from the same count, whose
+   last value is the settle count plus 31. valid is now a flop loaded from that compare, so it rises
+   one edge later. To stay within 60 kit cells, fast_charge is decoded from the upper count bits
+   instead of being registered, so it now rises with bias_en as the sequence describes it. The count
+   only rises and fast_charge depends only on its three upper bits, so that output cannot glitch.
+   oriel_ctrl maps to 59 cells.
+
+Flash operating point at slow after the tmode clock gate
+   With the retiming clock gated by tmode (a NOR in clkgen), the flash bench at slow failed its
+   operating point in gmin stepping, source stepping and ngspice's transient fallback, where the
+   unchanged clkgen had converged through the fallback. The core rig shunted every node with
+   1 Tohm, so the comparators' latch nodes in reset and the unselected trim plates were left almost
+   floating. The core rig now shunts every node with 1 Gohm, as ota1_loop does, and the same run
+   converges by source stepping. The macro rig keeps 1 Tohm so that the shunts stay out of the
+   power-down current.
+
+Trim ramp read 30% slow on the test bus
+   The first run of the trim measurement on the macro, with 5 pF on each test-bus pin and a window
+   of the first to the fourth edge after the reset release, read 8.35 ns at typical where RC is
+   about 6.4 ns. The test-bus switch and 5 pF form a lag of several ns, so the bus ramp reached its
+   full slope only about 25 ns after the release. The largest bus load is now 2 pF, the window runs
+   from the third to the sixth edge, and the input is applied in both polarities so that integ1's
+   offset cancels.
+
+Model build in Verilator
+   The first model stopped with a zero wait in Verilator, because ``$realtime`` inside an
+   expression is read in whole time units there, and skipped every parameter line, because
+   Verilator's ``$sscanf`` returns -1 on a short line. ``$realtime`` is now read into a real first,
+   and each line is parsed as two fields before a third is looked for.
+
 
 Loop refit
    The loop parameters were measured at typical in the closed loop of transistors and refitted with
