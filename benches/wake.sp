@@ -3,24 +3,7 @@ wake: power-down release to valid, then codes at zero input and at +0.5 FS
 .include ../spice/oriel_core.spice
 .include ../spice/flash.spice
 .include ../build/logic/oriel_ctrl.spice
-.include macro_rig.inc
-
-.param period=6.25n step=1.26u
 
 * pd falls a quarter period after the fifth rising clock edge, mid-way through the high phase
-vpd pd_s 0 pwl(0 {vdd} {period/8 + 4*period + period/4} {vdd} {period/8 + 4*period + period/4 + 50p} 0)
-
-* zero input, then right after the 64 codes that follow valid a step to +0.5 FS that checks
-* the code pins' order and polarity
-vinp inp_s 0 pwl(0 0.6 {step} 0.6 {step+1n} 0.8)
-vinn inn_s 0 pwl(0 0.6 {step} 0.6 {step+1n} 0.4)
-
-.save v(code0) v(code1) v(code2) v(valid)
-.tran 0.78125n 1.865u
-
-.control
-run
-linearize v(code0) v(code1) v(code2) v(valid)
-wrdata pins.txt v(code0) v(code1) v(code2) v(valid)
-.endc
-.end
+.param release={6.25n/8 + 4*6.25n + 6.25n/4}
+.include wake_run.inc
