@@ -158,7 +158,7 @@ T {R1p, R1n 155.429 um rppd: input resistors; C0p, C0n 12.857 um cap_cmim: integ
 T {trim bank C1 to C4 (2.447, 3.483, 4.947, 7.018 um): about 1, 2, 4, 8 by area} -1340 -35 0 0 0.25 0.25 {}
 T {trim switches} -1100 470 0 0 0.4 0.4 {}
 T {bank switches scale with their bit, 0.5/1 to 4/8} -1100 520 0 0 0.25 0.25 {}
-T {reset and test bus} -560 470 0 0 0.4 0.4 {}
+T {reset} -560 470 0 0 0.4 0.4 {}
 T {MRpn, MRpp 2/0.13 and 4/0.13 short C0 in the reset} -560 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -1300 300 0 0 {name=R1p w=1u l=155.429u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -1300 270 0 1 {name=l113 lab=ip}
