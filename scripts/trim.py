@@ -26,7 +26,7 @@ WINDOW_EDGES = (3, 6)
 # bank law of both integrators: C = C_nom (0.80 + 0.03 code)
 BANK_BASE, BANK_STEP = 0.80, 0.03
 # bus time constant over RC at the start code, typ at 27 C (trim_procedure run, see the datasheet)
-RAMP_RATIO = 1.0
+RAMP_RATIO = 1.053
 
 
 def window_tau(times, bus, clock, reset, pd_fall, vin, period=PERIOD, release_edge=RELEASE_EDGE,
