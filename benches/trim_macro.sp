@@ -5,10 +5,14 @@ trim_macro: first-integrator ramp on the test bus in tmode, the production trim 
 .include ../build/logic/oriel_ctrl.spice
 .include macro_rig.inc
 
-* tmode at the start code, with the largest test-bus load that the datasheet allows on each pin.
-* These override the rig's and trim_code.inc's values, because ngspice takes a parameter's last
-* definition.
+* tmode with the largest test-bus load that the datasheet allows on each pin, at a code and input
+* that the trim script sets after these. They override the rig's and trim_code.inc's values,
+* because ngspice takes a parameter's last definition.
 .param period=6.25n test_mode=1 bus_load=2p code=7 vin=0.06
+
+* The macro rig's 1 Tohm shunts leave the operating point at ss and 27 C without a solution in tmode,
+* so every node gets 1 Gohm here, as in the core rig. This deck measures no supply current.
+.option rshunt=1e9
 
 * pd falls a quarter period after the fifth rising clock edge
 .param pd_fall={period/8 + 4*period + period/4}

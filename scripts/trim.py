@@ -19,14 +19,13 @@ from loop_post import rising_edges  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PERIOD = 6.25e-9
-START_CODE = 7
+# the ramp is measured at two codes, whose difference cancels the OTA's own lag
+CODES = (3, 12)
 VIN = 0.06
 RELEASE_EDGE = 98
 WINDOW_EDGES = (3, 6)
 # bank law of both integrators: C = C_nom (0.80 + 0.03 code)
 BANK_BASE, BANK_STEP = 0.80, 0.03
-# bus time constant over RC at the start code, typ at 27 C (trim_procedure run, see the datasheet)
-RAMP_RATIO = 1.053
 
 
 def window_tau(times, bus, clock, reset, pd_fall, vin, period=PERIOD, release_edge=RELEASE_EDGE,
@@ -55,22 +54,34 @@ def window_tau(times, bus, clock, reset, pd_fall, vin, period=PERIOD, release_ed
     return tau, instants, samples
 
 
-def pick_code(tau, nominal=PERIOD, start_code=START_CODE, ratio=RAMP_RATIO):
-    """The code that brings RC, the bus time constant measured at start_code over the ramp ratio,
-    nearest the nominal by the bank law."""
-    if not tau > 0 or not nominal > 0:
+def unit_rc(tau_low, tau_high, codes=CODES):
+    """R C_nom from the bus time constants at two codes. The bus time constant is RC plus a lag of the
+    OTA and the bus that does not depend on the code, so their difference is R C_nom times the
+    difference of the bank factors."""
+    low, high = codes
+    if not tau_low > 0 or not tau_high > 0 or high <= low:
+        raise ValueError("no time constants to trim from")
+    rc = (tau_high - tau_low) / (BANK_STEP * (high - low))
+    if not rc > 0:
+        raise ValueError("the time constant does not rise with the code")
+    return rc
+
+
+def pick_code(rc, nominal=PERIOD):
+    """The code whose bank factor brings R C_nom nearest the nominal, clipped to 0 to 15."""
+    if not rc > 0 or not nominal > 0:
         raise ValueError("no time constant to trim")
-    exact = (nominal * ratio / tau * (BANK_BASE + BANK_STEP * start_code) - BANK_BASE) / BANK_STEP
+    exact = (nominal / rc - BANK_BASE) / BANK_STEP
     return int(min(15, max(0, np.floor(exact + 0.5)))), exact
 
 
-def bus_deck(vin):
-    """The macro deck in tmode at 27 C at the start code with the given input."""
+def bus_deck(code, vin):
+    """The macro deck in tmode at 27 C at the given code and input."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp\s+\S+", f".temp {trim_bench.SEARCH_TEMP}", header)
     body = (ROOT / "benches" / "trim_macro.sp").read_text().split("\n", 1)[1]
     body = body.replace("../", f"{ROOT}/").replace(".include macro_rig.inc", f".include {ROOT}/benches/macro_rig.inc")
-    body = body.replace(".control", f".param vin={vin}\n.control", 1)
+    body = body.replace(".control", f".param code={code} vin={vin}\n.control", 1)
     return f"trim procedure at 27 C\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n.include {STDCELLS}\n{body}"
 
 
@@ -85,14 +96,16 @@ def read_bus(path, vin):
 
 
 def measure_bus(folder):
-    """Runs the macro with both input polarities at once and returns the time constant of each."""
-    names = {"bus_plus": VIN, "bus_minus": -VIN}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(trim_bench.run_deck, folder, name, bus_deck(vin).replace("wrdata bus.txt", f"wrdata {name}.txt"))
-                for name, vin in names.items()]
-        for run in runs:
+    """Runs the macro at both codes with both input polarities at once, and returns for each code the
+    time constant of each polarity with the samples of the positive one."""
+    runs = {(code, sign): f"bus{code}_{'plus' if sign > 0 else 'minus'}" for code in CODES for sign in (1, -1)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        started = [pool.submit(trim_bench.run_deck, folder, name,
+                               bus_deck(code, sign * VIN).replace("wrdata bus.txt", f"wrdata {name}.txt"))
+                   for (code, sign), name in runs.items()]
+        for run in started:
             run.result()
-    return [read_bus(folder / f"{name}.txt", vin) for name, vin in names.items()]
+    return {code: [read_bus(folder / f"{runs[code, sign]}.txt", sign * VIN) for sign in (1, -1)] for code in CODES}
 
 
 def combined_tau(plus, minus):
@@ -107,18 +120,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    (plus, instants, samples), (minus, _, _) = measure_bus(folder)
-    tau = combined_tau(plus, minus)
-    code, exact = pick_code(tau)
-    start_rc = trim_bench.simulate(folder, "start", START_CODE, trim_bench.SEARCH_TEMP)[0]
+    measured = measure_bus(folder)
+    taus = {code: combined_tau(plus[0], minus[0]) for code, (plus, minus) in measured.items()}
+    rc = unit_rc(*(taus[code] for code in CODES))
+    code, exact = pick_code(rc)
     temp = float(os.environ["SIGNOFF_TEMP"])
     rc1, ramp1, rc2, ramp2 = trim_bench.simulate(folder, "picked", code, temp)
     production, ratio = trim_bench.include_code(folder)
-    print("bus samples: " + " ".join(f"{t * 1e9:.3f}ns:{v * 1e3:.2f}mV" for t, v in zip(instants, samples)))
-    print(f"bus_tau_plus_ns = {plus * 1e9:.4f}")
-    print(f"bus_tau_minus_ns = {minus * 1e9:.4f}")
-    print(f"bus_tau_ns = {tau * 1e9:.4f}")
-    print(f"bus_ratio = {tau / start_rc:.4f}")
+    for low_or_high in CODES:
+        rc_here = trim_bench.simulate(folder, f"code{low_or_high}", low_or_high, trim_bench.SEARCH_TEMP)[0]
+        _, instants, samples = measured[low_or_high][0]
+        print(f"code {low_or_high} bus samples: "
+              + " ".join(f"{t * 1e9:.3f}ns:{v * 1e3:.2f}mV" for t, v in zip(instants, samples)))
+        print(f"bus_tau{low_or_high}_plus_ns = {measured[low_or_high][0][0] * 1e9:.4f}")
+        print(f"bus_tau{low_or_high}_minus_ns = {measured[low_or_high][1][0] * 1e9:.4f}")
+        print(f"bus_tau{low_or_high}_ns = {taus[low_or_high] * 1e9:.4f}")
+        print(f"bus_lag{low_or_high}_ns = {(taus[low_or_high] - rc_here) * 1e9:.4f}")
+    print(f"unit_rc_ns = {rc * 1e9:.4f}")
     print(f"exact_code = {exact:.3f}")
     print(f"trim_code = {code}")
     print(f"include_code = {production}")

@@ -59,18 +59,28 @@ def test_garbled_samples_fail():
         trim.window_tau(times[:-1], bus, clock, reset, PD_FALL, 0.06)
 
 
+def test_unit_rc_from_two_codes_cancels_the_lag():
+    unit = 6.25e-9 / 1.1
+    low, high = (unit * (0.80 + 0.03 * code) + 0.5e-9 for code in trim.CODES)
+    assert trim.unit_rc(low, high) == pytest.approx(unit, rel=1e-9)
+    with pytest.raises(ValueError):
+        trim.unit_rc(high, low)
+    with pytest.raises(ValueError):
+        trim.unit_rc(low, high, codes=(12, 3))
+
+
 def test_pick_code_by_the_bank_law():
-    # RC at the start code 7 is 1.01 C_nom R; a part 10% slow needs 1.01/1.1 of C_nom
-    code, exact = trim.pick_code(1.1 * T * trim.RAMP_RATIO)
-    assert exact == pytest.approx((1.01 / 1.1 - 0.80) / 0.03, abs=1e-6)
+    # a part whose R C_nom is 10% long needs 1/1.1 of C_nom, and one 10% short 1/0.9
+    code, exact = trim.pick_code(1.1 * T)
+    assert exact == pytest.approx((1 / 1.1 - 0.80) / 0.03, abs=1e-6)
     assert code == 4
-    fast_code, _ = trim.pick_code(0.9 * T * trim.RAMP_RATIO)
-    assert fast_code == 11
+    assert trim.pick_code(0.9 * T)[0] == 10
+    assert trim.pick_code(T)[0] == 7
 
 
 def test_pick_code_clips_and_refuses_nonsense():
-    assert trim.pick_code(2 * T * trim.RAMP_RATIO)[0] == 0
-    assert trim.pick_code(0.5 * T * trim.RAMP_RATIO)[0] == 15
+    assert trim.pick_code(2 * T)[0] == 0
+    assert trim.pick_code(0.5 * T)[0] == 15
     with pytest.raises(ValueError):
         trim.pick_code(0.0)
 
