@@ -20,13 +20,13 @@ rvcm ref vcm 1k
 .param code=7
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)} b3={floor(code/8)}
 
-* trim code that the trim procedure picks for this corner's passives, reset and test bus off
+* trim code from the trim search, integ1's reset and test bus off, integ2 in reset
 vt0 t0 0 {b0*vdd}
 vt1 t1 0 {b1*vdd}
 vt2 t2 0 {b2*vdd}
 vt3 t3 0 {b3*vdd}
 vrst rst 0 0
-vrst2 rst2 0 0
+vrst2 rst2 0 {vdd}
 vtsel tsel 0 0
 
 xi1 ip in op1 on1 fp1 fn1 vgp1 vgn1 cmo1 cmc1 vcm ib1 t0 t1 t2 t3 rst tsel atp atn ben vdd1 0 integ1
@@ -47,25 +47,19 @@ xcdn vgn1 0 cparasitic c=30f
 catp atp 0 1p
 catn atn 0 1p
 
-* next stage: integ2 (inputs crossed) and the summing node with seven comparator inputs
+* next stage: integ2 (inputs crossed, in reset) and the summing node with seven comparator inputs
 xi2 on1 op1 op2 on2 op2 on2 vgp2 vgn2 cmo2 cmo2 vcm ib2 t0 t1 t2 t3 rst2 ben vdd2 0 integ2
 xs on1 op1 on2 op2 qp qn 0 sumnet
 xcqp qp 0 cparasitic c=35f
 xcqn qn 0 cparasitic c=35f
 
-* differential dc servo on both integrators, a stand-in for the dac loop that sets the operating
-* point in the modulator; without it integ1, integ2 and the summing node latch to one side.
-* its time constant keeps it out of every ac run.
+* differential dc servo on integ1, a stand-in for the dac loop that sets the operating point in
+* the modulator; its time constant keeps it out of every ac run
 e1 xd1 0 op1 on1 1
 rs1 xd1 xs1 1g
 cs1 xs1 0 1
 gs1p 0 vgp1 xs1 0 100u
 gs1n vgn1 0 xs1 0 100u
-e2 xd2 0 op2 on2 1
-rs2 xd2 xs2 1g
-cs2 xs2 0 1
-gs2p 0 vgp2 xs2 0 100u
-gs2n vgn2 0 xs2 0 100u
 
 * Switched-off trim capacitors leave their bottom plates floating, and the test bus floats behind its
 * off switches. With 1 Tohm to ground the operating point with integ2 in reset failed gmin and source
@@ -77,19 +71,20 @@ gs2n vgn2 0 xs2 0 100u
 .nodeset v(op1)=0.6 v(on1)=0.6 v(op2)=0.6 v(on2)=0.6 v(vgp1)=0.6 v(vgn1)=0.6 v(vgp2)=0.6 v(vgn2)=0.6
 
 .control
-save v(op1) v(on1) v(fp1) v(fn1) v(vgp1) v(vgn1) v(cmo1) v(cmc1) v(vdd1) i(vsp) i(vsn) i(vsc) i(vdd1) v(t0) v(t1) v(t2) v(t3)
-op
-let idd_ua = -i(vdd1)*1e6
-let vsup = v(vdd1)
-print idd_ua
-let trim_code = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/v(vdd1)
-print trim_code
+save v(op1) v(on1) v(fp1) v(fn1) v(vgp1) v(vgn1) i(vsp) i(vsn)
+
+* Every ac run finds its own operating point, which here needs ngspice's transient fallback,
+* so integ2 is held in reset throughout and R2 is a resistive load to its virtual ground, as in
+* ota1_loop's gain run. The DC gain is read from the first run at 1 kHz.
 
 * differential loop, voltage then current injection; t = (tv ti - 1)/(tv + ti + 2) is the
 * loop gain, positive at mid-band for negative feedback, and the margin is 180 - |phase|
 * at the last unity crossing
 ac dec 20 1k 10g
 let tv = -(v(op1)-v(on1))/(v(fp1)-v(fn1))
+let aol = mag((v(op1)-v(on1))/(v(vgn1)-v(vgp1)))
+let a0_db = db(aol[0])
+print a0_db
 alter vsp acmag=0
 alter vsn acmag=0
 alter iip acmag=1
@@ -107,15 +102,5 @@ let pm_deg = 180 - abs(ph)
 print ugb_mhz
 print pm_deg
 
-* open-loop gain with integ2 in reset, so that its input is a resistive load
-alter iip acmag=0
-alter iin acmag=0
-alter vsp acmag=1
-alter vsn acmag=1
-alter vrst2 dc = op1.vsup
-ac dec 10 1k 10k
-let aol = mag((v(op1)-v(on1))/(v(vgn1)-v(vgp1)))
-let a0_db = db(aol[0])
-print a0_db
 .endc
 .end

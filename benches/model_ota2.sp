@@ -58,12 +58,7 @@ gs2n vgn2 0 xs2 0 100u
 .nodeset v(op2)=0.6 v(on2)=0.6 v(vgp2)=0.6 v(vgn2)=0.6
 
 .control
-save v(op2) v(on2) v(fp2) v(fn2) v(vgp2) v(vgn2) v(cmo2) v(cmc2) i(vsp) i(vsn) i(vsc) i(vdd2) v(vdd2) v(t0) v(t1) v(t2) v(t3)
-op
-let idd_ua = -i(vdd2)*1e6
-print idd_ua
-let trim_code = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3))/v(vdd2)
-print trim_code
+save v(op2) v(on2) v(fp2) v(fn2) v(vgp2) v(vgn2) i(vsp) i(vsn)
 
 * differential loop, voltage then current injection; t = (tv ti - 1)/(tv + ti + 2) is the
 * loop gain, positive at mid-band for negative feedback, and the margin is 180 - |phase|
