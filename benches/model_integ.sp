@@ -1,5 +1,5 @@
 model_integ: input resistors and output limits of both integrators
-.param period=6.25n code=7 vin=0.4 release1=10n release2=30n
+.param period=6.25n code=7 vin=0.4 release1=10n release2=45n
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)} b3={floor(code/8)}
 
 * supplies and reference through their source resistance
@@ -52,7 +52,7 @@ xcqn qn 0 cparasitic c=120f
 .ic v(o1p)=0.6 v(o1n)=0.6 v(vgp)=0.6 v(vgn)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(vgp2)=0.6 v(vgn2)=0.6
 
 .save v(inp) v(inn) v(vgp) v(vgn) v(i2p) v(i2n) v(vgp2) v(vgn2) v(o1p) v(o1n) v(o2p) v(o2n) i(vm1p) i(vm1n) i(vm2p) i(vm2n)
-.tran 0.1n 50n
+.tran 0.1n 75n
 
 .control
 run
@@ -66,14 +66,14 @@ meas tran r1p_v find across1p at=9n
 meas tran r1n_v find across1n at=9n
 meas tran r1p_i find i(vm1p) at=9n
 meas tran r1n_i find i(vm1n) at=9n
-meas tran r2p_v find across2p at=28n
-meas tran r2n_v find across2n at=28n
-meas tran r2p_i find i(vm2p) at=28n
-meas tran r2n_i find i(vm2n) at=28n
-meas tran x1_early find x1 at=26n
-meas tran x1_end find x1 at=29n
-meas tran x2_early find x2 at=46n
-meas tran x2_end find x2 at=49.5n
+meas tran r2p_v find across2p at=43n
+meas tran r2n_v find across2n at=43n
+meas tran r2p_i find i(vm2p) at=43n
+meas tran r2n_i find i(vm2n) at=43n
+meas tran x1_early find x1 at=39n
+meas tran x1_end find x1 at=44n
+meas tran x2_early find x2 at=69n
+meas tran x2_end find x2 at=74.5n
 let r1_ohm = (r1p_v/r1p_i + r1n_v/(-r1n_i))/2
 let r2_ohm = (r2p_v/r2p_i + r2n_v/(-r2n_i))/2
 print r1_ohm r2_ohm x1_early x1_end x2_early x2_end
