@@ -1,5 +1,5 @@
 model_delay: loop delay through clkgen, the middle comparator, its retiming latch and the DAC, and the summing node's pole
-.param period=6.25n code=7 centre=0 swing=12m
+.param period=6.25n code=7 centre=0 swing=24m
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)} b3={floor(code/8)}
 
 * supplies and reference through their source resistance
