@@ -340,6 +340,8 @@ def measure_blocks(runs, seed):
     runs.bench("model_noise", code)
     noise = noise_density(folder / "onoise.txt", folder / "gain.txt")
 
+    # The loop gain's unity crossing stands for each OTA's gain-bandwidth, because the model has no
+    # virtual-ground capacitance to divide it by.
     params = {
         "period": PERIOD, "steps": STEPS,
         "r1": r1, "c1": tau1 / r1, "a0_1": 10 ** (ota[1]["a0_db"] / 20), "gbw_1": 1e6 * ota[1]["ugb_mhz"],
