@@ -1,4 +1,5 @@
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -69,10 +70,12 @@ plots:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	python3 scripts/plot_spectrum.py build/signoff/oriel/spec/sine/typ/codes.txt doc/plots/spectrum_typ.png \
 	  --title "sine at typ, transistors,"
+	python3 scripts/plot_wake.py build/signoff/oriel/spec/wake/typ/pins.txt doc/plots/wake_typ.png \
+	  --title "wake at typ, transistors,"
 
 # the README's results table from the last signoff run's figures
 results:
-	python3 scripts/results_table.py build/signoff/oriel/spec/values.csv README.md
+	python3 scripts/results_table.py build/signoff/oriel/spec/values.csv README.md doc/datasheet.rst
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup build
@@ -95,6 +98,29 @@ model-sweep:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib
 	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --results doc/model_results.rst \
 	  --plot doc/plots/sndr_vs_level.png
+
+# oriel_ctrl through the kit's OpenROAD flow, and a picture of the routed block
+.PHONY: flow flow-png wake-phases
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/oriel_ctrl/base/6_final.gds
+
+flow:
+	bash flow/run.sh build/flow
+
+flow-png: flow
+	python3 scripts/plot_layout.py $(FLOW_GDS) doc/plots/oriel_ctrl_layout.png --width 480
+
+# pd released at eight phases of the clock at typ, outside CI. Each run takes about an hour of
+# CPU, so run it as make -j2 wake-phases.
+WAKE_PHASES := 0 1 2 3 4 5 6 7
+
+wake-phases: $(WAKE_PHASES:%=build/wake_phases/phase%/done)
+	python3 scripts/wake_phases.py build/wake_phases doc/wake_phases.rst
+
+build/wake_phases/phase%/done: benches/wake_phase.sp benches/wake_phases.toml | build
+	signoff sim benches/wake_phases.toml wake_phase --corner typ \
+	  --at release=$$(python3 scripts/wake_phases.py --release $*) --out build/wake_phases/phase$*
+	touch $@
 
 clean:
 	rm -rf build
