@@ -18,7 +18,7 @@ vclk clk_s 0 pulse(0 {vdd} {period/8-25p} 50p 50p {period/2-50p} {period})
 rclk clk_s clk 50
 cclk clk 0 50f
 vpd pd 0 0
-xclock vddd 0 clk pd ck ckb clkgen
+xclock vddd 0 clk pd 0 ck ckb clkgen
 
 * the other six comparators and the logic flops on ck
 cck ck 0 360f

@@ -215,7 +215,7 @@ def threshold_deck(centres, full=SEARCH_FULL, steps=SEARCH_STEPS, first=SEARCH_F
         "* clock with 50 ps edges, rises at period/8 + k period, and ten logic flops on ck",
         "vclk clk_s 0 pulse(0 {vdd} {period/8-25p} 50p 50p {period/2-50p} {period})",
         "rclk clk_s clk 50", "cclk clk 0 50f", "vpd pd 0 0",
-        "xclock vddd 0 clk pd ck ckb clkgen", "cck ck 0 30f",
+        "xclock vddd 0 clk pd 0 ck ckb clkgen", "cck ck 0 30f",
         "",
         "* bias with both DACs on, and the ladder",
         "vbias bias_en 0 {vdd}", "vfast fast_charge 0 0", "vdac dac_en 0 {vdd}",

@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import block_params  # noqa: E402
 import model_bench  # noqa: E402
 
-# the transistor deck's 32 settling codes and 128 averaged codes, which the model's testbench also runs
-CODES = 128
+# The transistor deck averages 128 codes, so its mean moves in steps of 0.22 %FS with the window.
+# The model averages 4096, so that the difference carries only the transistor window's error.
+CODES = 4096
 
 
 def main():
