@@ -384,6 +384,33 @@ Trim ramp read 30% slow on the test bus
    from the third to the sixth edge, and the input is applied in both polarities so that integ1's
    offset cancels.
 
+Thresholds on a node of their own in the model's block runs
+   With each comparator on a summing network of its own and 120 fF, as the comparator offset
+   bench has it, the outer thresholds at slow read 1.36 to 1.52 times the ladder's (202 mV for a
+   149 mV tap difference). One comparator's kickback moves a 4 kohm node less than seven
+   comparators move the real one, while each ladder tap still takes its own kick, so the two pairs
+   decided at different common modes. Each comparator now sits on a seventh of the node (7 Ra,
+   7 Rb and 7 fF), and the span reads 1.06 times the ideal at slow.
+
+OTA loop decks of the model bench
+   Every AC run of the first OTA's loop with integ2 integrating needed ngspice's transient
+   fallback (39 CPU-s at slow). With integ2 held in reset the operating point converges directly
+   in 3 s, and the loop's unity-gain frequency reads 243.1 MHz at slow against 230.5 MHz with
+   integ2 integrating, so the model's gain-bandwidth of integ1 is about 5% high at slow.
+   The noise deck at slow landed integ1 in a latched state when integ2 in reset was its load (a
+   gain of 0.015 from the input at 1 MHz), so integ2 is left out of that deck.
+
+Output limits read too early at typical
+   x1 was still moving by 114 mV between samples 16 ns after the reset release, so the limits are
+   read after 30 ns of ramp.
+
+sndr_model_mm at slow
+   Two of the five mismatch samples were run at slow before CI. Sample 1 read 55.68 dB and sample
+   2 56.21 dB, where the nominal slow run reads 57.5 to 57.9 dB (a single 16384-code record moved
+   by 0.4 dB between two commits whose parameters differed by a fraction of a mV and a ps). In
+   sample 1 the fifth threshold sat 21 mV from the other sample's, about 0.4 of a step. The row
+   follows the comparator's offset, which stays open.
+
 Model build in Verilator
    The first model stopped with a zero wait in Verilator, because ``$realtime`` inside an
    expression is read in whole time units there, and skipped every parameter line, because
