@@ -97,16 +97,23 @@ most 60. The datasheet is `doc/datasheet.rst`, the design failures and the loop 
 ## Commands
 
 The sign-off tool `signoff` must be installed on the machine, with ngspice, xschem, Yosys, Icarus
-Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
+Verilog, Verilator, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
 `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the logic, then runs the main job: the sine bench at the typical corner, which prints SNDR and power |
+| `make` | builds the netlists and the logic, prints the model's spectrum and SNDR at typical (seconds), then runs the main job: the sine bench at the typical corner on transistors, which prints SNDR and power |
 | `make test` | builds everything, runs the unit tests and `signoff run` on `signoff/integ1.toml` and `signoff/oriel.toml` |
+| `make model-sweep` | the model's SNDR against input level, largest stable input, overload recovery and a 65536-code spectrum, into `doc/model_results.rst` |
+| `make flow` | oriel_ctrl through the kit's OpenROAD flow (also run by the `flow` bench); `make flow-png` draws the routed block |
+| `make wake-phases` | the wake bench with pd released at eight phases of the clock at typical, into `doc/wake_phases.rst` (about eight CPU-hours) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into `doc/crossings.rst` |
-| `make results` | the results table above, from the last signoff run's figures |
+| `make results` | the results table above and in the datasheet, from the last signoff run's figures |
+| `make plots` | the transistor spectrum and the wake-up plot of the datasheet, from the last signoff run |
+
+The production trim measurement on the whole macro runs as
+`signoff sim signoff/oriel.toml trim_procedure --corner CORNER` (about 100 CPU-minutes a corner).
 
 ## Layout of the repository
 
@@ -115,8 +122,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the list of o
 | `cells/` | leaf cells, xschem schematics |
 | `spice/` | hand-written levels above the leaves (`flash`, `oriel_core`, `oriel`) |
 | `rtl/` | the control logic `oriel_ctrl` in SystemVerilog |
-| `benches/` | ngspice testbenches |
-| `scripts/` | measurement code, the trim search, the loop refit and the logic's netlist writer |
+| `model/` | the real-number model of the loop, its driver testbench and the typical parameter file |
+| `benches/` | ngspice testbenches, the block decks of the model bench, and the logic testbenches |
+| `flow/` | oriel_ctrl through the kit's OpenROAD flow |
+| `layout/` | the Magic script of integ1 |
+| `scripts/` | measurement code, the command benches, the trim search and measurement, the loop refit and the logic's netlist writer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | datasheet, design notes and the design review |
-| `tests/` | unit tests of the measurement code |
+| `doc/` | datasheet, design notes, design review, model results and crossings |
+| `tests/` | unit tests of the measurement code and the model, and the planted faults |
