@@ -22,6 +22,7 @@ PERIOD = 6.25e-9
 # the ramp is measured at two codes, whose difference cancels the OTA's own lag
 CODES = (3, 12)
 VIN = 0.06
+TEST_SUPPLY = 1.2
 RELEASE_EDGE = 98
 WINDOW_EDGES = (3, 6)
 # bank law of both integrators: C = C_nom (0.80 + 0.03 code)
@@ -76,9 +77,11 @@ def pick_code(rc, nominal=PERIOD):
 
 
 def bus_deck(code, vin):
-    """The macro deck in tmode at 27 C at the given code and input."""
+    """The macro deck in tmode at 27 C and 1.2 V at the given code and input."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp\s+\S+", f".temp {trim_bench.SEARCH_TEMP}", header)
+    # the tester's supply, whatever the corner's
+    header = re.sub(r"(?m)^\.param\s+vdd=\S+", f".param vdd={TEST_SUPPLY}", header)
     body = (ROOT / "benches" / "trim_macro.sp").read_text().split("\n", 1)[1]
     body = body.replace("../", f"{ROOT}/").replace(".include macro_rig.inc", f".include {ROOT}/benches/macro_rig.inc")
     body = body.replace(".control", f".param code={code} vin={vin}\n.control", 1)
