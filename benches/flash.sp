@@ -3,6 +3,10 @@ flash: thresholds and effective gain of the quantizer in the loop, transistors
 .include ../spice/flash.spice
 .include core_rig.inc
 
+* With the rig's 1 Gohm shunts this deck stopped at fast 1.3 ns into the run with a timestep too
+* small, while 100 Mohm, 10 Gohm and 1 Tohm all ran through at fast, so it takes 10 Gohm.
+.option rshunt=1e10
+
 * The loop is closed: dac0 and the dac switch from the retimed bits, so the summing node sees the
 * integrators, dac0 and the comparators' kickback as in operation. One period of a 0.75 FS sine
 * over the run spreads the sampled node voltages over every threshold.

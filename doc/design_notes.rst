@@ -26,6 +26,20 @@ that it decided high. The gain is the inverse slope of a straight line fitted to
 thresholds against their ideal values, so 1.0 is an ideal quantizer. The row flash_gain gates it
 at 0.8 to 1.2 at every corner.
 
+Production trim measurement
+---------------------------
+
+``scripts/trim.py`` is the measurement that production runs, simulated on the whole macro by the
+trim_procedure bench (outside CI). In tmode the sequencer holds the DACs off and integ2 in reset,
+clkgen holds the retiming latches closed, and x1 appears on atp and atn. The macro is released from
+power-down at 27 C and 1.2 V, integ1 leaves reset at the 98th rising edge, and the bus is sampled in
+the middle of the cycles after edges 101 to 104 with 2 pF on each pin. The ramp is taken with
++60 mV and -60 mV at the input, so integ1's offset cancels, and at codes 3 and 12. The bus time
+constant is RC plus a lag of the OTA and the bus (0.35 ns at typical, about -0.2 ns at slow and
+0.55 ns at fast at 27 C and 1.2 V, the same at both codes within 0.03 ns), so the difference of the
+two codes gives R C_nom, from which the bank law gives the code. The runs and their figures are in
+the datasheet. At slow the pick is one code low and tau1 misses by -6.15% at -40 C (open).
+
 Design failures
 ---------------
 
@@ -411,6 +425,25 @@ sndr_model_mm at slow
    sample 1 the fifth threshold sat 21 mV from the other sample's, about 0.4 of a step. The row
    follows the comparator's offset, which stays open.
 
+Trim measurement with a fixed ramp ratio
+   The first procedure measured the bus at code 7 only and took RC as the bus time constant over a
+   ratio of 1.053 found at typical. At fast the ratio read 1.114, the code came out 11 where the
+   search picks 14, and both time constants landed 7% short. The lag is nearly the same at every
+   code, so the procedure now measures at two codes and takes their difference.
+
+Trim measurement at the corner's supply
+   Run at the slow corner's 1.08 V, the bus ramp still accelerated across the window (its lag read
+   1.2 ns at code 3 and 2.0 ns at code 12), because the test-bus transmission gate barely conducts
+   at mid-rail from 1.08 V, and the code came out 0. Production trims at 1.2 V, so the trim script
+   sets the tester's 1.2 V whatever the corner's supply. The slow pick at 1.2 V is still one code
+   low (open, datasheet).
+
+Flash deck stopped at fast
+   In the clean-clone signoff run of commit 452e5d3 the flash deck at fast stopped 1.34 ns into the
+   run with a timestep too small at vref, just after integ1 and integ2 enter reset, with the core
+   rig's 1 Gohm shunts. The same deck at fast ran through with 100 Mohm, 10 Gohm and 1 Tohm, so the
+   stop is the solver's and not the circuit's, and the flash deck alone now takes 10 Gohm.
+
 Model build in Verilator
    The first model stopped with a zero wait in Verilator, because ``$realtime`` inside an
    expression is read in whole time units there, and skipped every parameter line, because
@@ -500,6 +533,12 @@ fault_miller_half         2      2          0.9       0.7 min
 
 The trim search's own ngspice runs were not read this way. ``.ci/run`` printed 25862 s of user and
 52 s of system time in all, 432 CPU-minutes, and 6231 s of wall time, against the budget of
-150 CPU-minutes with no run over 35 minutes (signoff/pending). The sine and wake runs alone are
+150 CPU-minutes with no run over 35 minutes (signoff/pending).
+
+The clean-clone CI of commit 452e5d3 adds the model bench (seven runs of about 3 CPU-minutes of
+block runs each), the block runs and the model in each dc run and in the sine run, the logic bench
+(under half a minute) and the flow (about 2 minutes). Its runs were not read one by one. ``.ci/run``
+printed 25565 s of user and 80 s of system time, 427 CPU-minutes, and 5480 s of wall time on
+8 cores. The sine transistor run still dominates the wall time. The sine and wake runs alone are
 69% of the CPU. The cut that remains open is the solver: trtol = 100 takes 0.70 of the
 iterations, but it needs the comparators' reset to leave no node floating (solver comparison).

@@ -20,8 +20,9 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        past the supply. Clipping costs over 20 dB and no DC row sees it.
      - high
      - tau2 = 2T (R2 = 40 kohm), a2 = 2, Ra = Rb = 8 kohm.
-     - The sine bench prints x1_peak_fs and x2_peak_fs: 0.34 and 0.58 FS at typical in the signoff run
-       of commit b55412e. The model's output limits are not built yet.
+     - The sine bench prints x1_peak_fs and x2_peak_fs: 0.34 and 0.57 FS at typical in the signoff run of commit 452e5d3.
+       The model bench measures each integrator's output limit, the model clips x1 and x2 there, and
+       ``make model-sweep`` finds the largest stable input at -0.5 dBFS at typical.
    * - R2
      - At fast and 85 C a free-running clock into the synchroniser and clock buffers draws 10 to
        16 uA in power-down.
@@ -37,7 +38,9 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - Floating rppd ladder fed by a source and a sink mirrored from the replica loop, centred on
        vref.
-     - flash_gain at every corner, from the closed loop of transistors: 0.979 at typical, 0.986 at slow and 1.003 at fast.
+     - flash_gain at every corner, from the closed loop of transistors: 0.979 at typical, 0.986 at
+       slow and 1.003 at fast in the signoff run of commit b55412e, and 0.964, 0.959 and 1.023 in
+       ``signoff sim`` of the flash deck with its 10 Gohm shunts after the tmode clock gate.
    * - R4
      - UGB follows 1/(RC) of rppd and cmim, so 250 MHz at typical is under 210 MHz at slow.
      - high
@@ -55,7 +58,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - medium
      - tau2 = 2T, and the summing weights and the direct path are refitted from measured
        integrator responses.
-     - ``make refit`` with the inputs recorded in the design notes. sndr_model is not built yet.
+     - ``make refit`` with the inputs recorded in the design notes, and sndr_model at slow:
+       57.50 dB in the signoff run of commit 452e5d3.
    * - R7
      - DAC units sized for 0.1% put tens of pF on the bias lines, which a 23 uA branch charges in
        0.7 to 2.5 us.
@@ -70,22 +74,26 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - medium
      - The wake and pd benches simulate the synthesised kit-cell netlist, and pd is released in
        the middle of a high clock phase.
-     - wake and pd benches, rows wake_valid, wake_mean and pd_current. The eight-phase sweep is not
-       written yet.
+     - wake and pd benches, rows wake_valid, wake_mean and pd_current. ``make wake-phases`` sweeps
+       the release over eight clock phases on transistors, but was not run in this release for its
+       cost (about eight CPU-hours). The logic testbench releases pd in both clock phases around the
+       model and checks every output cycle by cycle.
    * - R9
      - A 1024-code record of an ideal loop spreads by several dB with input phase and window, so a
        56 dB bar fails good loops.
      - medium
      - Hann window, signal bins 6 to 8, noise bins 2 to 5 and 9 to 32. The transistor row is
        55 dB at typical and the binding SNDR rows are the model's over 16384 codes.
-     - tests/test_measure.py (known answers), tran_sndr_typ: 60.45 dB at typical.
+     - tests/test_measure.py (known answers), tran_sndr_typ: 58.88 dB at typical in the signoff run of
+       commit 452e5d3, and sixteen 1024-code records of the model at typical spread from 55.9 to
+       61.4 dB with input phase (model_sine_agree).
    * - R10
      - 740 MOS in the core at 2.2 to 3 CPU-s per clock put CI past its time.
      - medium
      - At most 500 MOS and 1.5 CPU-s per clock in oriel_core, sine at typical only, faults aimed at
        short benches.
-     - Recorded in the design notes: 432 CPU-minutes of CI. Not met (signoff/pending), and the
-       64-cycle run at slow is not run.
+     - Recorded in the design notes: 427 CPU-minutes of CI in the run of commit 452e5d3. Not met
+       (signoff/pending), and the 64-cycle run at slow is not run.
    * - S1
      - The code pins are simulated on transistors only at zero input, where inverted or permuted
        code bits keep the mean at mid-scale.
@@ -99,7 +107,10 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - medium
      - pd must be high while the supplies rise and for at least 100 ns after both are in range,
        which clears every flop of the sequencer. The datasheet's pin table states it.
-     - Not simulated. A supply ramp with pd low is not a supported use.
+     - The reset test (logic bench) powers up the RTL and the kit-cell netlist with pd low: every
+       output stays unknown until a pd pulse, and of 32 random power-up states 24 raised valid
+       within 96 cycles and all 32 released integ1's reset early, so the rule stands. With pd
+       rising with the supplies no output is unknown after reset (row logic_reset).
    * - F1
      - The comparators' offset sigma of 9.5 mV is 0.21 of the flash's 46.2 mV step at the summing
        node, which raises the quantization noise by 1.8 dB and can fail one of five mismatch samples
@@ -109,17 +120,22 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        ck, and the offset row measures the middle comparator on the summing node, clocked by
        clkgen and loaded by its retiming latch. The input pairs give 5.65 of 6.83 mV. Within the
        0.5 ns decision at slow and the node's pole, 0.12 step needs a step of about 62 mV, which
-       needs a larger first-integrator swing and a redrawn integ1, not done in this release.
+       needs a larger first-integrator swing and a redrawn integ1, not done in this release. The
+       model carries each sample's thresholds into sndr_model_mm, which misses 56 dB in at least
+       one mismatch sample at slow.
      - Row comparator_offset_sigma, 25 samples at typical: 0.140 step in the signoff run of commit
        b55412e, 0.160 with dl and dr resets (not fitted). Open in signoff/pending.
    * - F2
      - The production trim window starts 11 ns before the integrators leave reset, and the flash's
        retimed bits switch the DAC pairs inside the window, so the procedure mis-trims every part.
      - high
-     - The window is counted in clock cycles from the reset release, the retimed bits are frozen in
-       tmode, and the procedure is simulated on the whole macro. This belongs to the trim procedure
-       through tmode, which is not built yet.
-     - Not run yet. The trim rows are met by the block-level search (trim bench, bisection).
+     - The window is counted in clock edges from the reset release at edge 98, clkgen holds the
+       retiming latches closed in tmode, the largest bus load is 2 pF, and the ramp is measured with
+       both input polarities (offset) at two codes (the OTA's and the bus's lag). The procedure is
+       in the datasheet.
+     - ``scripts/trim.py`` on the whole macro at 27 C and 1.2 V for each process corner
+       (trim_procedure bench, outside CI): codes 6, 0 and 13 at typ, slow and fast, where the search picks 6, 1 and 14. Both time constants are within 2.3% at typical and fast, and tau1 misses by -6.15% at slow (open in signoff/pending). The logic testbench checks that the
+       model's retimed bits stay frozen in tmode.
    * - F3
      - CI's CPU time (366 CPU-minutes on the first cut) is about twice what 2 cores can run in
        120 minutes.
@@ -130,7 +146,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        takes 0.70 of the iterations but still stops in the comparators' reset at slow, so CI keeps
        trtol = 20.
      - The CPU time that .ci/run prints and the cost table in the design notes: 432 CPU-minutes
-       on a clean clone of commit b55412e. Not met, listed in signoff/pending.
+       on a clean clone of commit b55412e, 427 on commit 452e5d3 with the model, logic and flow
+       benches added. Not met, listed in signoff/pending.
    * - F4
      - bias_start loads the OTA bias lines with a small diode, so it cannot see the 11 and 5 pF of
        gate that the integrators put on ib1 and ib2.
@@ -155,7 +172,7 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        dac0 on the summing node and the timing taken from ck. flash_gain gates the gain at every
        corner, and the third refit (Ra 7.53 kohm, Rb 8.53 kohm, thresholds at 0.855, dac0 unit
        3.84 uA) is applied with its inputs in doc/loop_fit_typ.json.
-     - flash_gain at every corner (0.979 at typical, 0.986 at slow and 1.003 at fast) and at the crossings (design notes). loop_params at
+     - flash_gain at every corner (0.964 at typical, 0.959 at slow and 1.023 at fast, ``signoff sim`` after the tmode clock gate) and at the crossings (design notes). loop_params at
        typical feeds ``make refit``.
    * - F7
      - Kickback holds the summing node at 0.35 V and the ladder taps at 0.44 to 0.48 V while the
@@ -173,16 +190,18 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        and h3 = -59.6 dBc at reltol = 1e-3 on the same deck (SNDR 55.27 dB). Most of the harmonic
        follows the solver's tolerance, so it is a simulation error first. A source in the circuit
        below -69 dBc is not separated.
-     - sine at typical, tran_sndr_typ with the harmonics printed: h2 = -78.3 dBc and h3 = -70.9 dBc at 60.45 dB in the signoff run
-       of commit b55412e.
+     - sine at typical, tran_sndr_typ with the harmonics printed: h2 = -78.3 dBc and h3 = -70.9 dBc
+       at 60.45 dB in the signoff run of commit b55412e, and h2 = -71.7 dBc and h3 = -72.9 dBc at
+       58.88 dB in the signoff run of commit 452e5d3, after the tmode clock gate and the core rig's
+       1 Gohm shunts. The model on the same record reads 55.47 dB.
    * - F9
      - The sine deck at slow finds no operating point, and looser tolerances stop at vref.
      - high
      - The stops fall in the comparators' reset, where dl, dr and the tail had no DC path. ngspice
        names vref only because it is the first free node of every rig. Reset PMOS on dl and dr mend
        the stop but cost decision time and offset, and are not fitted. ota1_loop shunts its
-       floating trim plates with 1 Gohm. signoff still
-       notes the transient fallback for ota1_loop and flash, and the sine deck at slow needs it too.
+       floating trim plates with 1 Gohm, and the core rig now does the same for every node, with
+       which the flash deck at slow converges by source stepping.
      - dc at slow, both inputs, completed at the project's setting in the signoff run of commit
        b55412e, and with dl and dr resets in a run outside CI. The sine deck at slow and fast,
        outside CI: the operating point converges by gmin stepping at fast but needs the transient

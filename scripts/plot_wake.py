@@ -40,7 +40,7 @@ def main(argv=None):
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (us); pd falls at the first dashed line, valid rises at the second")
     bottom.set_ylim(-0.5, 7.5)
-    top.set_title(f"{args.title} valid at {valid_at * 1e6:.3f} us", fontsize=9)
+    top.set_title(f"{args.title} valid {(valid_at - wake_post.RELEASE) * 1e6:.3f} us after pd falls", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output)
     return 0
