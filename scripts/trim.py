@@ -13,7 +13,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import trim_bench  # noqa: E402
+import wake_post  # noqa: E402
 from loop_post import rising_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,13 +91,9 @@ def bus_deck(code, vin):
 
 
 def read_bus(path, vin):
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 8:
-        raise RuntimeError(f"{path.name}: expected 4 pairs of columns")
-    times = table[:, 0]
-    atp, atn, clock, reset = (table[:, 2 * column + 1] for column in range(4))
-    pd_fall = PERIOD / 8 + 4 * PERIOD + PERIOD / 4
-    return window_tau(times, atp - atn, clock, reset, pd_fall, vin)
+    times, columns = measure.read_pairs(path, 4)
+    atp, atn, clock, reset = columns.T
+    return window_tau(times, atp - atn, clock, reset, wake_post.RELEASE, vin)
 
 
 def measure_bus(folder):
