@@ -36,9 +36,21 @@ power-down at 27 C and 1.2 V, integ1 leaves reset at the 98th rising edge, and t
 the middle of the cycles after edges 101 to 104 with 2 pF on each pin. The ramp is taken with
 +60 mV and -60 mV at the input, so integ1's offset cancels, and at codes 3 and 12. The bus time
 constant is RC plus a lag of the OTA and the bus (0.35 ns at typical, about -0.2 ns at slow and
-0.55 ns at fast at 27 C and 1.2 V, the same at both codes within 0.03 ns), so the difference of the
-two codes gives R C_nom, from which the bank law gives the code. The runs and their figures are in
-the datasheet. At slow the pick is one code low and tau1 misses by -6.15% at -40 C (open).
+0.55 ns at fast at 27 C and 1.2 V), so the difference of the two codes gives R times the difference
+of the bank's capacitance. From code 3 to 12 the lag changes by -0.002 ns, 0.026 ns and 0.003 ns at
+typ, slow and fast, which reads R 1.3% high at slow.
+
+The capacitance at each code is the typical one of integ1's extracted bank (trim_bank bench, table
+in ``scripts/trim_bank_typ.txt``), not the bank law. The bank is 24 + code cmim units of 18.72 fF,
+and the layout adds 41 to 54 fF of wiring that depends on the code. The bottom-plate lines of the
+bits couple to each other (18.0 fF between bp1 and bp3, 5.8 to 7.0 fF between neighbouring bits of
+the n half), to the virtual grounds while their bit is off and to the plates while it is on. So the
+steps between codes run from 10.9 fF (13 to 14) to 26.7 fF (11 to 12), and the halves differ by up
+to 20.6 fF (code 5), partly because the n half's bit-2 line has 10.6 fF to on where the p half's
+has 2.2 fF to op. The search's RC at 27 C divided by the corner's own table is the same within
+0.11% at every code it ran, so the running OTA adds no capacitance that depends on the code.
+The figures come from the trim_bank runs of commit 34d2c84, the extraction of integ1 in them, and
+the trim_procedure and trim runs that the datasheet names (production trim procedure).
 
 Design failures
 ---------------

@@ -28,7 +28,7 @@ TEST_SUPPLY = 1.2
 RELEASE_EDGE = 98
 WINDOW_EDGES = (3, 6)
 CODE_COUNT = 16
-# integ1's bank extracted at typical, code by code, because its wiring adds 41 to 55 fF that
+# integ1's bank extracted at typical, code by code, because its wiring adds 41 to 54 fF that
 # does not follow the code
 BANK_TABLE = ROOT / "scripts" / "trim_bank_typ.txt"
 
