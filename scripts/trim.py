@@ -190,6 +190,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)
