@@ -134,7 +134,10 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        both input polarities (offset) at two codes (the OTA's and the bus's lag). The procedure is
        in the datasheet.
      - ``scripts/trim.py`` on the whole macro at 27 C and 1.2 V for each process corner
-       (trim_procedure bench, outside CI): codes 6, 0 and 13 at typ, slow and fast, where the search picks 6, 1 and 14. Both time constants are within 2.3% at typical and fast, and tau1 misses by -6.15% at slow (open in signoff/pending). The logic testbench checks that the
+       (trim_procedure bench, outside CI), with each code's capacitance from the extracted bank at typical
+       (trim_bank bench): codes 6, 1 and 14 at typ, slow and fast, the search's, with both time
+       constants within 2.5% at each corner's temperature (picks from the bus records of the runs
+       of commit 452e5d3; the bank law of the first procedure picked 0 and 13 at slow and fast). The logic testbench checks that the
        model's retimed bits stay frozen in tmode.
    * - F3
      - CI's CPU time (366 CPU-minutes on the first cut) is about twice what 2 cores can run in

@@ -129,6 +129,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the list of o
 
 The production trim measurement on the whole macro runs as
 `signoff sim signoff/oriel.toml trim_procedure --corner CORNER` (about 100 CPU-minutes a corner).
+It converts the bus ramps with the capacitance of each code of the extracted bank, which
+`signoff sim signoff/oriel.toml trim_bank --corner typ` measures into `scripts/trim_bank_typ.txt`.
 
 ## Layout of the repository
 
