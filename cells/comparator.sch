@@ -68,8 +68,8 @@ N 320 30 320 100 {}
 C {devices/lab_wire.sym} 320 100 0 0 {name=l20 lab=dr}
 N 340 170 340 100 {}
 N 340 100 320 100 {}
-N 500 170 540 100 {}
-N 540 100 340 100 {}
+N 500 170 500 100 {}
+N 500 100 340 100 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 430 0 0 {name=Mtail l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 430 0 0 {name=l21 lab=ck}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l22 lab=vssa}
@@ -78,8 +78,8 @@ N -100 230 -100 340 {}
 N -100 340 60 340 {}
 N 60 340 220 340 {}
 N 220 340 340 340 {}
-N 340 340 540 340 {}
-N 540 340 500 230 {}
+N 340 340 500 340 {}
+N 500 340 500 230 {}
 N 60 230 60 340 {}
 N 340 230 340 340 {}
 N 220 400 220 340 {}
@@ -147,7 +147,8 @@ N 1420 -170 1420 -120 {}
 N 1420 -120 1540 -120 {}
 N 1540 30 1540 90 {}
 C {devices/lab_wire.sym} 1540 90 0 0 {name=l48 lab=sr}
-N 1080 -200 1100 -100 {}
+N 1080 -200 1100 -200 {}
+N 1100 -200 1100 -100 {}
 N 880 0 860 0 {}
 N 860 0 860 -40 {}
 N 860 -40 1100 -40 {}

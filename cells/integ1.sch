@@ -39,13 +39,15 @@ C {devices/lab_pin.sym} 700 520 0 0 {name=l3 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 520 0 1 {name=Mb l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 520 0 1 {name=l4 lab=vssa}
 N 660 430 660 460 {}
-N 660 460 740 460 {}
+N 660 460 700 460 {}
+N 700 460 740 460 {}
 N 740 460 740 430 {}
 N 700 490 700 460 {}
 C {devices/lab_wire.sym} 700 460 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l6 lab=vssa}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l7 lab=vssa}
-N 580 520 660 520 {}
+N 580 520 600 520 {}
+N 600 520 660 520 {}
 N 540 490 540 470 {}
 N 540 470 600 470 {}
 N 600 470 600 520 {}
@@ -67,8 +69,10 @@ C {devices/lab_pin.sym} 620 260 0 1 {name=l17 lab=cmc}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l18 lab=cmc}
 C {devices/lab_pin.sym} 520 260 0 1 {name=l19 lab=pf}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l20 lab=pf}
-N 660 370 660 290 {}
-N 740 370 740 290 {}
+N 660 370 660 330 {}
+N 660 330 660 290 {}
+N 740 370 740 330 {}
+N 740 330 740 290 {}
 N 560 290 560 330 {}
 N 560 330 660 330 {}
 N 840 290 840 330 {}
@@ -84,9 +88,13 @@ C {devices/lab_pin.sym} 360 230 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 360 510 0 0 {name=l26 lab=vssa}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l27 lab=nl}
 N 400 260 400 330 {}
-N 400 330 560 330 {}
-N 360 290 360 450 {}
-N 360 330 240 330 {}
+N 400 330 480 330 {}
+N 480 330 520 330 {}
+N 520 330 560 330 {}
+N 360 290 360 330 {}
+N 360 330 360 450 {}
+N 360 330 320 330 {}
+N 320 330 240 330 {}
 C {devices/lab_pin.sym} 240 330 0 1 {name=l28 lab=on}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 260 0 0 {name=M6 l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 260 0 0 {name=l29 lab=vdda}
@@ -96,9 +104,13 @@ C {devices/lab_pin.sym} 1040 230 0 0 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 1040 510 0 0 {name=l32 lab=vssa}
 C {devices/lab_pin.sym} 1000 480 0 1 {name=l33 lab=nl}
 N 1000 260 1000 330 {}
-N 1000 330 840 330 {}
-N 1040 290 1040 450 {}
-N 1040 330 1160 330 {}
+N 1000 330 920 330 {}
+N 920 330 880 330 {}
+N 880 330 840 330 {}
+N 1040 290 1040 330 {}
+N 1040 330 1040 450 {}
+N 1040 330 1080 330 {}
+N 1080 330 1160 330 {}
 C {devices/lab_pin.sym} 1160 330 0 0 {name=l34 lab=op}
 T {Rzn, Rzp 2.8 um rppd: zero past the UGB with the extracted output load} 200 700 0 0 0.3 0.3 {}
 T {Ccn, Ccp 14.78 um cap_cmim (330 fF): Miller capacitors} 200 725 0 0 0.3 0.3 {}
@@ -140,9 +152,25 @@ N -1300 200 -1300 240 {}
 C {devices/lab_wire.sym} -1300 220 0 0 {name=l45 lab=rp2}
 N -1300 300 -1300 340 {}
 C {devices/lab_wire.sym} -1300 320 0 0 {name=l46 lab=rp3}
-N -1300 400 620 400 {}
+N -1300 400 -1200 400 {}
+N -1200 400 -1060 400 {}
+N -1060 400 -1020 400 {}
+N -1020 400 -920 400 {}
+N -920 400 -880 400 {}
+N -880 400 -780 400 {}
+N -780 400 -740 400 {}
+N -740 400 -640 400 {}
+N -640 400 -600 400 {}
+N -600 400 -500 400 {}
+N -500 400 -460 400 {}
+N -460 400 620 400 {}
 C {devices/lab_wire.sym} 560 400 0 0 {name=l47 lab=vgp}
-N -1200 200 -360 200 {}
+N -1200 200 -1060 200 {}
+N -1060 200 -920 200 {}
+N -920 200 -780 200 {}
+N -780 200 -640 200 {}
+N -640 200 -500 200 {}
+N -500 200 -360 200 {}
 C {devices/lab_pin.sym} -360 200 0 0 {name=l48 lab=fp}
 C {sg13g2_pr/cap_cmim.sym} -1200 300 0 0 {name=C0p model=cap_cmim w=3.48u l=3.48u m=24 spiceprefix=X}
 N -1200 270 -1200 200 {}
@@ -210,9 +238,25 @@ N 2100 200 2100 240 {}
 C {devices/lab_wire.sym} 2100 220 0 0 {name=l75 lab=rn2}
 N 2100 300 2100 340 {}
 C {devices/lab_wire.sym} 2100 320 0 0 {name=l76 lab=rn3}
-N 2100 400 780 400 {}
+N 2100 400 2000 400 {}
+N 2000 400 1900 400 {}
+N 1900 400 1860 400 {}
+N 1860 400 1760 400 {}
+N 1760 400 1720 400 {}
+N 1720 400 1620 400 {}
+N 1620 400 1580 400 {}
+N 1580 400 1480 400 {}
+N 1480 400 1440 400 {}
+N 1440 400 1340 400 {}
+N 1340 400 1300 400 {}
+N 1300 400 780 400 {}
 C {devices/lab_wire.sym} 840 400 0 0 {name=l77 lab=vgn}
-N 2000 200 1160 200 {}
+N 2000 200 1860 200 {}
+N 1860 200 1720 200 {}
+N 1720 200 1580 200 {}
+N 1580 200 1440 200 {}
+N 1440 200 1300 200 {}
+N 1300 200 1160 200 {}
 C {devices/lab_pin.sym} 1160 200 0 1 {name=l78 lab=fn}
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C0n model=cap_cmim w=3.48u l=3.48u m=24 spiceprefix=X}
 N 2000 270 2000 200 {}
@@ -285,7 +329,8 @@ C {devices/lab_pin.sym} 660 880 0 0 {name=l106 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 880 0 1 {name=Mc4 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 880 0 1 {name=l107 lab=vdda}
 N 660 1030 660 1060 {}
-N 660 1060 740 1060 {}
+N 660 1060 700 1060 {}
+N 700 1060 740 1060 {}
 N 740 1060 740 1030 {}
 N 700 1090 700 1060 {}
 C {devices/lab_wire.sym} 700 1060 0 0 {name=l108 lab=ct}
@@ -293,8 +338,11 @@ C {devices/lab_pin.sym} 700 1150 0 0 {name=l109 lab=vssa}
 C {devices/lab_pin.sym} 660 1120 0 1 {name=l110 lab=ib}
 C {devices/lab_pin.sym} 660 850 0 0 {name=l111 lab=vdda}
 C {devices/lab_pin.sym} 740 850 0 0 {name=l112 lab=vdda}
-N 660 910 660 970 {}
-N 740 910 740 970 {}
+N 660 910 660 930 {}
+N 660 930 660 950 {}
+N 660 950 660 970 {}
+N 740 910 740 930 {}
+N 740 930 740 970 {}
 N 620 880 620 930 {}
 N 620 930 660 930 {}
 N 780 880 780 930 {}
@@ -351,8 +399,10 @@ C {devices/lab_wire.sym} 1100 1340 0 0 {name=l130 lab=sp6}
 N 1100 1410 1100 1430 {}
 C {devices/lab_wire.sym} 1100 1420 0 0 {name=l131 lab=sp7}
 N 1100 1490 1100 1560 {}
-N 300 1560 1100 1560 {}
-N 620 1560 620 1000 {}
+N 300 1560 620 1560 {}
+N 620 1560 1100 1560 {}
+N 620 1560 620 1340 {}
+N 620 1340 620 1000 {}
 C {devices/lab_wire.sym} 620 1300 0 0 {name=l132 lab=sns}
 C {sg13g2_pr/cap_cmim.sym} 440 1400 0 0 {name=Csn model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 960 1400 0 0 {name=Csp model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
@@ -399,7 +449,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1200 0 1 {name=Mr2 l=0.4u w=2u ng=1 m=1 mode
 C {devices/lab_pin.sym} 1540 1200 0 1 {name=l149 lab=vssa}
 N 1480 1080 1480 1130 {}
 N 1480 1130 1520 1130 {}
-N 1520 1110 1520 1150 {}
+N 1520 1110 1520 1130 {}
+N 1520 1130 1520 1150 {}
 N 1520 1150 1460 1150 {}
 N 1460 1150 1460 1170 {}
 N 1520 1150 1540 1150 {}
@@ -407,7 +458,8 @@ N 1540 1150 1540 1170 {}
 C {devices/lab_pin.sym} 1520 1050 0 0 {name=l150 lab=vdda}
 C {devices/lab_pin.sym} 1480 1080 0 1 {name=l151 lab=pf}
 N 1460 1230 1460 1260 {}
-N 1460 1260 1540 1260 {}
+N 1460 1260 1500 1260 {}
+N 1500 1260 1540 1260 {}
 N 1540 1260 1540 1230 {}
 C {devices/lab_pin.sym} 1500 1260 0 0 {name=l152 lab=tail}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l153 lab=vgp}
@@ -428,8 +480,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1620 0 0 {name=MTpn l=0.13u w=2u ng=1 m=1 mo
 C {devices/lab_pin.sym} 1420 1620 0 0 {name=l163 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1620 2 0 {name=MTpp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1620 0 1 {name=l164 lab=vdda}
-N 1420 1590 1460 1590 {}
-N 1420 1650 1460 1650 {}
+N 1420 1590 1440 1590 {}
+N 1440 1590 1460 1590 {}
+N 1420 1650 1440 1650 {}
+N 1440 1650 1460 1650 {}
 C {devices/lab_pin.sym} 1440 1590 0 0 {name=l165 lab=op}
 C {devices/lab_pin.sym} 1440 1650 0 0 {name=l166 lab=atp}
 C {devices/lab_pin.sym} 1380 1620 0 1 {name=l167 lab=tsel}
@@ -438,8 +492,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1620 0 0 {name=MTnn l=0.13u w=2u ng=1 m=1 mo
 C {devices/lab_pin.sym} 1660 1620 0 0 {name=l169 lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 1620 2 0 {name=MTnp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1620 0 1 {name=l170 lab=vdda}
-N 1660 1590 1700 1590 {}
-N 1660 1650 1700 1650 {}
+N 1660 1590 1680 1590 {}
+N 1680 1590 1700 1590 {}
+N 1660 1650 1680 1650 {}
+N 1680 1650 1700 1650 {}
 C {devices/lab_pin.sym} 1680 1590 0 0 {name=l171 lab=on}
 C {devices/lab_pin.sym} 1680 1650 0 0 {name=l172 lab=atn}
 C {devices/lab_pin.sym} 1620 1620 0 1 {name=l173 lab=tsel}
@@ -451,8 +507,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1200 1700 0 0 {name=MIt0n l=0.13u w=0.5u ng=1 m=
 C {devices/lab_pin.sym} -1180 1700 0 0 {name=l176 lab=vssa}
 C {devices/lab_pin.sym} -1180 1570 0 0 {name=l177 lab=vdda}
 C {devices/lab_pin.sym} -1180 1730 0 0 {name=l178 lab=vssa}
-N -1180 1630 -1180 1670 {}
-N -1220 1600 -1220 1700 {}
+N -1180 1630 -1180 1650 {}
+N -1180 1650 -1180 1670 {}
+N -1220 1600 -1220 1650 {}
+N -1220 1650 -1220 1700 {}
 N -1220 1650 -1260 1650 {}
 C {devices/lab_pin.sym} -1260 1650 0 1 {name=l179 lab=trim0}
 N -1180 1650 -1140 1650 {}
@@ -463,8 +521,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1000 1700 0 0 {name=MIt1n l=0.13u w=0.5u ng=1 m=
 C {devices/lab_pin.sym} -980 1700 0 0 {name=l182 lab=vssa}
 C {devices/lab_pin.sym} -980 1570 0 0 {name=l183 lab=vdda}
 C {devices/lab_pin.sym} -980 1730 0 0 {name=l184 lab=vssa}
-N -980 1630 -980 1670 {}
-N -1020 1600 -1020 1700 {}
+N -980 1630 -980 1650 {}
+N -980 1650 -980 1670 {}
+N -1020 1600 -1020 1650 {}
+N -1020 1650 -1020 1700 {}
 N -1020 1650 -1060 1650 {}
 C {devices/lab_pin.sym} -1060 1650 0 1 {name=l185 lab=trim1}
 N -980 1650 -940 1650 {}
@@ -475,8 +535,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -800 1700 0 0 {name=MIt2n l=0.13u w=0.5u ng=1 m=1
 C {devices/lab_pin.sym} -780 1700 0 0 {name=l188 lab=vssa}
 C {devices/lab_pin.sym} -780 1570 0 0 {name=l189 lab=vdda}
 C {devices/lab_pin.sym} -780 1730 0 0 {name=l190 lab=vssa}
-N -780 1630 -780 1670 {}
-N -820 1600 -820 1700 {}
+N -780 1630 -780 1650 {}
+N -780 1650 -780 1670 {}
+N -820 1600 -820 1650 {}
+N -820 1650 -820 1700 {}
 N -820 1650 -860 1650 {}
 C {devices/lab_pin.sym} -860 1650 0 1 {name=l191 lab=trim2}
 N -780 1650 -740 1650 {}
@@ -487,8 +549,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -600 1700 0 0 {name=MIt3n l=0.13u w=0.5u ng=1 m=1
 C {devices/lab_pin.sym} -580 1700 0 0 {name=l194 lab=vssa}
 C {devices/lab_pin.sym} -580 1570 0 0 {name=l195 lab=vdda}
 C {devices/lab_pin.sym} -580 1730 0 0 {name=l196 lab=vssa}
-N -580 1630 -580 1670 {}
-N -620 1600 -620 1700 {}
+N -580 1630 -580 1650 {}
+N -580 1650 -580 1670 {}
+N -620 1600 -620 1650 {}
+N -620 1650 -620 1700 {}
 N -620 1650 -660 1650 {}
 C {devices/lab_pin.sym} -660 1650 0 1 {name=l197 lab=trim3}
 N -580 1650 -540 1650 {}
@@ -499,8 +563,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -400 1700 0 0 {name=MIrn l=0.13u w=0.5u ng=1 m=1 
 C {devices/lab_pin.sym} -380 1700 0 0 {name=l200 lab=vssa}
 C {devices/lab_pin.sym} -380 1570 0 0 {name=l201 lab=vdda}
 C {devices/lab_pin.sym} -380 1730 0 0 {name=l202 lab=vssa}
-N -380 1630 -380 1670 {}
-N -420 1600 -420 1700 {}
+N -380 1630 -380 1650 {}
+N -380 1650 -380 1670 {}
+N -420 1600 -420 1650 {}
+N -420 1650 -420 1700 {}
 N -420 1650 -460 1650 {}
 C {devices/lab_pin.sym} -460 1650 0 1 {name=l203 lab=rst}
 N -380 1650 -340 1650 {}
@@ -511,8 +577,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -200 1700 0 0 {name=MIsn l=0.13u w=0.5u ng=1 m=1 
 C {devices/lab_pin.sym} -180 1700 0 0 {name=l206 lab=vssa}
 C {devices/lab_pin.sym} -180 1570 0 0 {name=l207 lab=vdda}
 C {devices/lab_pin.sym} -180 1730 0 0 {name=l208 lab=vssa}
-N -180 1630 -180 1670 {}
-N -220 1600 -220 1700 {}
+N -180 1630 -180 1650 {}
+N -180 1650 -180 1670 {}
+N -220 1600 -220 1650 {}
+N -220 1650 -220 1700 {}
 N -220 1650 -260 1650 {}
 C {devices/lab_pin.sym} -260 1650 0 1 {name=l209 lab=tsel}
 N -180 1650 -140 1650 {}
@@ -523,8 +591,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MIen l=0.13u w=0.5u ng=1 m=1 mod
 C {devices/lab_pin.sym} 20 1700 0 0 {name=l212 lab=vssa}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l213 lab=vdda}
 C {devices/lab_pin.sym} 20 1730 0 0 {name=l214 lab=vssa}
-N 20 1630 20 1670 {}
-N -20 1600 -20 1700 {}
+N 20 1630 20 1650 {}
+N 20 1650 20 1670 {}
+N -20 1600 -20 1650 {}
+N -20 1650 -20 1700 {}
 N -20 1650 -60 1650 {}
 C {devices/lab_pin.sym} -60 1650 0 1 {name=l215 lab=en}
 N 20 1650 60 1650 {}
