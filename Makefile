@@ -6,6 +6,7 @@ export TMPDIR := /tmp
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIG := signoff/oriel.toml
 MAX_CTRL_CELLS := 60
@@ -27,7 +28,7 @@ build/xschem/%.spice: cells/%.sch xschemrc
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
 
-logic: build/logic/oriel_ctrl.spice
+logic: build/logic/oriel_ctrl.spice build/logic/ctrl_cosim_model.inc
 
 build/logic/oriel_ctrl.v: rtl/oriel_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p build/logic
@@ -38,6 +39,15 @@ build/logic/oriel_ctrl.v: rtl/oriel_ctrl.sv scripts/synth_ctrl.tcl
 
 build/logic/oriel_ctrl.spice: build/logic/oriel_ctrl.v scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< --top oriel_ctrl --cells $(STDCELLS) --output $@
+
+# the same netlist in Icarus for the wake deck's d_cosim instance, whose model line needs the
+# compiled file's absolute path
+build/logic/oriel_ctrl.vvp: build/logic/oriel_ctrl.v benches/ctrl_cosim.v
+	iverilog -g2012 -gno-specify -s ctrl_cosim -o $@ benches/ctrl_cosim.v $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v $< \
+	  > build/logic/vvp.log 2>&1 || { tail build/logic/vvp.log; exit 1; }
+
+build/logic/ctrl_cosim_model.inc: build/logic/oriel_ctrl.vvp
+	printf '* written by make for benches/ctrl_cosim.inc\n.model oriel_ctrl_vvp d_cosim simulation="ivlng" sim_args=["%s"]\n' $(abspath $<) > $@
 
 # Magic writes rppd without its EXTBlock layer, which the kit's decks need to
 # see the resistor, so a KLayout step adds it

@@ -1,5 +1,9 @@
 .include macro_rig.inc
 
+* every node tied to ground by 1 Gohm, as in the core rig; the macro rig's 1 Tohm serves the
+* power-down figure
+.option rshunt=1e9
+
 .param period=6.25n step=1.26u
 
 * pd falls at the time the deck gives as release
@@ -14,6 +18,8 @@ vinn inn_s 0 pwl(0 0.6 {step} 0.6 {step+1n} 0.4)
 .tran 0.78125n 1.865u
 
 .control
+* XSPICE devices would cut trtol to 1, so the sequencer's d_cosim keeps the project's 100
+set xtrtol=100
 run
 linearize v(code0) v(code1) v(code2) v(valid)
 wrdata pins.txt v(code0) v(code1) v(code2) v(valid)

@@ -1,0 +1,15 @@
+`timescale 1ns/1ps
+
+// the synthesised sequencer with one port a bit, as the wake deck's d_cosim instance sees it
+module ctrl_cosim (
+  input  clk, pd, tmode, t1, t2, t3, t4, t5, t6, t7,
+  output bias_en, fast_charge, dac_en, rst1, rst2, valid, code0, code1, code2
+);
+
+  oriel_ctrl ctrl (
+    .clk(clk), .pd(pd), .tmode(tmode), .therm({t7, t6, t5, t4, t3, t2, t1}),
+    .bias_en(bias_en), .fast_charge(fast_charge), .dac_en(dac_en), .rst1(rst1), .rst2(rst2),
+    .valid(valid), .code({code2, code1, code0})
+  );
+
+endmodule
