@@ -47,7 +47,7 @@ build/logic/oriel_ctrl.vvp: build/logic/oriel_ctrl.v benches/ctrl_cosim.v
 	  > build/logic/vvp.log 2>&1 || { tail build/logic/vvp.log; exit 1; }
 
 build/logic/ctrl_cosim_model.inc: build/logic/oriel_ctrl.vvp
-	printf '* written by make for benches/ctrl_cosim.inc\n.model oriel_ctrl_vvp d_cosim simulation="ivlng" delay=120p sim_args=["%s"]\n' $(abspath $<) > $@
+	printf '* written by make for benches/ctrl_cosim.inc\n.model oriel_ctrl_vvp d_cosim simulation="ivlng" delay=70p sim_args=["%s"]\n' $(abspath $<) > $@
 
 # Magic writes rppd without its EXTBlock layer, which the kit's decks need to
 # see the resistor, so a KLayout step adds it

@@ -18,8 +18,8 @@ vinn inn_s 0 pwl(0 0.6 {step} 0.6 {step+1n} 0.4)
 .tran 0.78125n 1.865u
 
 .control
-* XSPICE devices would cut trtol to 1, so the sequencer's d_cosim keeps the project's 100
-set xtrtol=100
+* XSPICE devices would cut trtol to 1, so the sequencer's d_cosim keeps the project's 20
+set xtrtol=20
 run
 linearize v(code0) v(code1) v(code2) v(valid)
 wrdata pins.txt v(code0) v(code1) v(code2) v(valid)

@@ -317,6 +317,19 @@ Solver comparison
    after which trtol = 100 with KLU and the trap rule at trtol = 100 (0.52 of the CPU on 20 clocks
    at the same power) can be run whole again.
 
+   With every node tied to ground by 1 Gohm, both were run again on decks written by ``signoff
+   sim`` at commit e9c5390 with the options changed, outside CI. The dc deck at slow (dcin = -0.5)
+   took 356 CPU-s with the trap rule and 457 CPU-s with gear, both at trtol = 100 with KLU, against
+   763 to 822 s at the project's setting, and read +0.2232% and -0.2232% (the project's setting
+   -0.2232%). The trap rule stopped the wake deck at typical 2.6 ns after pd fell ("trouble with
+   node vref"). A whole signoff run at ``reltol=1e-4 trtol=100 method=gear`` with SPARSE (commit
+   bd147d8, stopped before its end) then stopped the dc deck at slow and +0.5 FS 80 ns in
+   ("trouble with node clk") and the wake deck at slow 1.96 ns in, and a wake run of commit
+   8a74c34 at typical stopped 16.7 ns in (cause unrecorded), which trtol = 20 and 50 ran through.
+   The same run moved the model's thresholds by up to 2.1 mV and sndr_model_mm's five samples
+   to 55.40 to 56.77 dB (55.68 to 56.71 dB at trtol = 20). The project therefore stays at
+   trtol = 20.
+
 Operating point at slow
    At slow the operating point of oriel_core failed through gmin and source stepping, and
    ngspice's transient fallback stopped with every node at NaN. It converged by gmin stepping once
@@ -461,6 +474,22 @@ Model build in Verilator
    expression is read in whole time units there, and skipped every parameter line, because
    Verilator's ``$sscanf`` returns -1 on a short line. ``$realtime`` is now read into a real first,
    and each line is parsed as two fields before a third is looked for.
+
+Operating point with KLU
+   With trtol = 100 and KLU, the model bench's delay deck at slow failed dynamic and true gmin
+   stepping and source stepping, and took 5 to 7 CPU-minutes a run through ngspice's transient
+   fallback (an aborted signoff run of commit 564cbf3). With SPARSE at the same tolerances the
+   deck converges by dynamic gmin stepping and takes 32 CPU-s in all. The options keep SPARSE.
+
+Wake deck stopped at slow with the sequencer in d_cosim
+   The wake deck at slow stopped 1.96 ns into the run with a timestep too small (signoff run of
+   commit bd147d8, aborted). ngspice starts every d_cosim output at 0 and the bridges' default
+   delays are 1 ns each, so 2 ns in, rst1, rst2 and dac_en stepped from 0 to the supply through
+   their buffers while the deck was still in power-down. The outputs that are high in power-down
+   now leave Icarus inverted and pass a kit inverter, so the operating point already sees every
+   output at its power-down value, and a 3 ns run at slow read rst1 and dac_en at the supply and
+   bias_en at 0 from the first point on. The input bridges take 50 ps and the netlist 70 ps, which
+   with the output ramp and buffer give the transistor netlist's 0.33 ns from ck to bias_en.
 
 
 Loop refit
