@@ -327,8 +327,10 @@ Solver comparison
    ("trouble with node clk") and the wake deck at slow 1.96 ns in, and a wake run of commit
    8a74c34 at typical stopped 16.7 ns in (cause unrecorded), which trtol = 20 and 50 ran through.
    The same run moved the model's thresholds by up to 2.1 mV and sndr_model_mm's five samples
-   to 55.40 to 56.77 dB (55.68 to 56.71 dB at trtol = 20). The project therefore stays at
-   trtol = 20.
+   to 55.40 to 56.77 dB (55.68 to 56.71 dB at trtol = 20), and the sine deck read 55.15 dB in
+   3330 CPU-s (58.88 dB in 4878 CPU-s at trtol = 20, commit 452e5d3) with the harmonics where they
+   were (h2 -71.8, h3 -74.1 dBc), so the looser step control raises the noise floor. The project
+   therefore stays at trtol = 20.
 
 Operating point at slow
    At slow the operating point of oriel_core failed through gmin and source stepping, and
@@ -581,5 +583,18 @@ block runs each), the block runs and the model in each dc run and in the sine ru
 (under half a minute) and the flow (about 2 minutes). Its runs were not read one by one. ``.ci/run``
 printed 25565 s of user and 80 s of system time, 427 CPU-minutes, and 5480 s of wall time on
 8 cores. The sine transistor run still dominates the wall time. The sine and wake runs alone are
-69% of the CPU. The cut that remains open is the solver: trtol = 100 takes 0.70 of the
-iterations, but it needs the comparators' reset to leave no node floating (solver comparison).
+69% of the CPU.
+
+The wake deck's sequencer is 59 kit cells, about 850 of the deck's MOS. On the first 0.25 us of
+the wake deck at typical (pd release and bias start, decks from ``signoff sim`` of commit e9c5390
+with the options changed, outside CI) the transistor netlist took 402 CPU-s at the project's
+setting and 253 CPU-s at trtol = 100 with KLU, where the same netlist in Icarus through d_cosim
+took 118 CPU-s and fixed sources in its place 106 CPU-s. The wake deck therefore runs the netlist
+in d_cosim (R8 in the review table), and whole wake runs at the project's setting then took 1864,
+1946 and 1772 CPU-s at typ, slow and fast (commit 02babc7, outside CI), against 60 to 75
+CPU-minutes a corner with the transistor netlist. The dc, sine and model benches at one corner
+and sample share one set of block runs (a lock and a parameter file under build/block_runs,
+keyed by the header, the netlist, the seed and the project's decks and scripts), which saves six
+of the fourteen block runs of about 3 CPU-minutes. A whole CI at trtol = 100 took 208 CPU-minutes
+(commit bd147d8), but stopped two runs and lost 3.7 dB of the sine run's SNDR (55.15 dB, solver
+comparison), so trtol stays at 20.
