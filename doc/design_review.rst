@@ -27,12 +27,11 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - At fast and 85 C a free-running clock into the synchroniser and clock buffers draws 10 to
        16 uA in power-down.
      - high
-     - The first gate on clk is a NAND whose enable is pd_n latched while clk is low (clkgen), and
-       the synchroniser is clocked after it and cleared by pd.
+     - The first gate on clk is a NAND with pd_n (clkgen), and the synchroniser is clocked after it
+       and cleared by pd.
      - pd bench, row pd_current at fast: 3.40 uA in the signoff run of commit b55412e, after both
        OTAs got a power-down input that parks the first-stage outputs high and the load-mirror gates
-       low (13.6 uA before). With the enable latch 3.91 uA, against 3.43 uA without it
-       (``signoff sim`` of commits a91815d and 564cbf3).
+       low (13.6 uA before).
    * - R3
      - A ladder hung from vref has no tap above 0.6 V, so the reference pairs run at a lower
        common mode than the signal pairs and the quantizer gain rises past the loop's limit of 4/3.
