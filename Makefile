@@ -81,7 +81,7 @@ plots:
 	python3 scripts/plot_spectrum.py build/signoff/oriel/spec/sine/typ/codes.txt doc/plots/spectrum_typ.png \
 	  --title "sine at typ, transistors,"
 	python3 scripts/plot_wake.py build/signoff/oriel/spec/wake/typ/pins.txt doc/plots/wake_typ.png \
-	  --title "wake at typ, transistors,"
+	  --title "wake at typ, transistors, sequencer in Icarus,"
 
 # the README's results table from the last signoff run's figures
 results:

@@ -493,6 +493,25 @@ Wake deck stopped at slow with the sequencer in d_cosim
    bias_en at 0 from the first point on. The input bridges take 50 ps and the netlist 70 ps, which
    with the output ramp and buffer give the transistor netlist's 0.33 ns from ck to bias_en.
 
+Short first clock pulse after pd
+   In the wake deck pd falls in the middle of a high clock phase, and clkgen's NAND of clk and pd_n
+   starts ck 0.33 ns later (27.69 ns against 27.36 ns at typical), a pulse cut short at its start
+   and inside the reset recovery of the sequencer's flops. The transistor netlist of the sequencer
+   ignored it and raised bias_en after the next ck edge (38.9 ns), while the same netlist in
+   Icarus took it and raised bias_en one clock earlier (decks from ``signoff sim`` of commits
+   564cbf3 and 8a74c34, outside CI). The two-flop synchroniser keeps the logic consistent either
+   way, and the datasheet allows one clock of difference when pd falls near a clock edge, but the
+   wake bench now reads every wake event one clock earlier than the transistors do. A latch that
+   holds the enable while clk is high, as a clock-gating cell does, removes the short pulse. With
+   it valid rose on edge 130 with either netlist (0.8113 us in transistors, 0.8137 us in Icarus
+   with the bridges' default delays) and the power-down current at fast rose from 3.43 to 3.91 uA
+   (``signoff sim`` of commit a91815d). The latch's load on clk also moved the dc deck's 128-code
+   means by one count of 0.22 %FS, and model_agree at typical and +0.5 FS read 0.537 %FS against
+   0.5 (clean-clone signoff run of commit b14e6c9, stopped before its end). The transistor record
+   resolves 0.22 %FS, so any change that moves the loop's trajectory can move the row by a count,
+   and it already read 0.43 %FS at fast without the latch. The latch is held back until the
+   comparison resolves better than its bound (signoff/pending).
+
 
 Loop refit
    The loop parameters were measured at typical in the closed loop of transistors and refitted with
@@ -598,3 +617,8 @@ keyed by the header, the netlist, the seed and the project's decks and scripts),
 of the fourteen block runs of about 3 CPU-minutes. A whole CI at trtol = 100 took 208 CPU-minutes
 (commit bd147d8), but stopped two runs and lost 3.7 dB of the sine run's SNDR (55.15 dB, solver
 comparison), so trtol stays at 20.
+
+The clean-clone CI of commit 56c4b43 at the project's setting printed USER_FIGURE s of user and
+SYS_FIGURE s of system time, CPU_FIGURE CPU-minutes, and WALL_FIGURE s of wall time on 8 cores. The sine run
+(about 81 CPU-minutes) and the six dc runs (about 14 each) are now most of it, and both need fewer
+MOS or timepoints a clock in the core.

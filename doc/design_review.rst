@@ -72,12 +72,18 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - With the sequencer as RTL in the analog run, the wake time is true by construction and the
        asynchronous release is ideal.
      - medium
-     - The wake and pd benches simulate the synthesised kit-cell netlist, and pd is released in
-       the middle of a high clock phase.
+     - The pd bench simulates the synthesised kit-cell netlist in transistors. The wake bench runs
+       the same netlist in Icarus inside ngspice (d_cosim), behind a kit buffer or inverter on each
+       output, for its cost (F3), with pd released in the middle of a high clock phase. There the
+       clock gate starts ck 0.33 ns after pd falls, inside the flops' reset recovery, and the
+       zero-delay netlist takes that first short pulse where the transistor netlist does not, so
+       the wake bench puts every wake event one clock earlier than the transistors do. A latch
+       that holds the gate's enable while clk is high removes the short pulse, but is not in this
+       release (design notes, short first clock pulse after pd).
      - wake and pd benches, rows wake_valid, wake_mean and pd_current. ``make wake-phases`` sweeps
-       the release over eight clock phases on transistors, but was not run in this release for its
-       cost (about eight CPU-hours). The logic testbench releases pd in both clock phases around the
-       model and checks every output cycle by cycle.
+       the release over eight clock phases with the transistor netlist, but was not run in this
+       release for its cost (about eight CPU-hours). The logic testbench releases pd in both clock
+       phases around the model and checks every output cycle by cycle.
    * - R9
      - A 1024-code record of an ideal loop spreads by several dB with input phase and window, so a
        56 dB bar fails good loops.
@@ -145,12 +151,15 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - The wake run steps its input right after the 64 codes that follow valid and ends with the
        code-pin window, the sine and dc runs end one cycle after their last code, the trim search bisects, own rows run longest first, and .ci/run prints its CPU time.
-       reltol stays 1e-4 because Newton's tolerance sets the third harmonic. trtol = 100 with KLU
-       takes 0.70 of the iterations but still stops in the comparators' reset at slow, so CI keeps
-       trtol = 20.
+       The wake deck runs the sequencer's gate netlist in Icarus through d_cosim, and the dc, sine
+       and model benches of one corner and sample share their block runs. reltol stays 1e-4
+       because Newton's tolerance sets the third harmonic, and trtol stays 20 because trtol = 100
+       stopped the dc deck at slow and the wake deck and raised the sine run's noise floor by
+       3.7 dB.
      - The CPU time that .ci/run prints and the cost table in the design notes: 432 CPU-minutes
        on a clean clone of commit b55412e, 427 on commit 452e5d3 with the model, logic and flow
-       benches added. Not met, listed in signoff/pending.
+       benches added, and CPU_FIGURE on commit 56c4b43 with the sequencer in Icarus and shared block
+       runs. Not met, listed in signoff/pending.
    * - F4
      - bias_start loads the OTA bias lines with a small diode, so it cannot see the 11 and 5 pF of
        gate that the integrators put on ib1 and ib2.

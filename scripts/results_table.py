@@ -20,7 +20,7 @@ BEGIN, END = MARKERS["markdown"]
 EXTRACTED = "transistors, integ1 extracted"
 SCHEMATIC = "transistors, schematic"
 SOURCES = {
-    "sine": EXTRACTED, "wake": EXTRACTED, "dc": EXTRACTED, "pd": EXTRACTED, "trim": EXTRACTED,
+    "sine": EXTRACTED, "wake": f"{EXTRACTED}, sequencer in Icarus", "dc": EXTRACTED, "pd": EXTRACTED, "trim": EXTRACTED,
     "ota1_loop": EXTRACTED, "flash": EXTRACTED, "bias_start": EXTRACTED, "integ1_offset": EXTRACTED,
     "ota2_loop": SCHEMATIC, "replica_loop": SCHEMATIC, "dac_match": SCHEMATIC, "comparator_offset": SCHEMATIC,
     "model": "model, from block runs", "logic": "logic simulation", "flow": "OpenROAD flow",
