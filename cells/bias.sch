@@ -233,7 +233,7 @@ N 520 1460 560 1460 {}
 C {devices/lab_pin.sym} 560 1460 0 1 {name=l100 lab=vref}
 C {sg13g2_pr/cap_cpara.sym} 520 1490 0 0 {name=Cwvref model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 520 1520 0 1 {name=lCwvrefb lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 1300 0 0 {name=MR1 l=12u w=32u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 1300 0 0 {name=MR1 l=6u w=16u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -100 1270 0 1 {name=l111 lab=vdda}
 C {devices/lab_pin.sym} -100 1300 0 1 {name=l114 lab=vdda}
 C {devices/lab_pin.sym} -140 1300 0 0 {name=l112 lab=rpi}
@@ -273,7 +273,7 @@ C {sg13g2_pr/cap_cpara.sym} 880 1550 0 0 {name=Cwdbp model=cparasitic C=60f spic
 C {devices/lab_pin.sym} 880 1580 0 1 {name=lCwdbpb lab=vssa}
 T {dbn generator: twelve source units into twelve sink units (cascoded diode)} 1000 1880 0 0 0.3 0.3 {}
 T {twelve units for the gm that settles the dbn line, the last line up after power-down at ss and 85 C} 1000 1910 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1300 0 0 {name=MD1 l=12u w=32u ng=4 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1300 0 0 {name=MD1 l=6u w=16u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1270 0 1 {name=l127 lab=vdda}
 C {devices/lab_pin.sym} 1120 1300 0 1 {name=l130 lab=vdda}
 C {devices/lab_pin.sym} 1080 1300 0 0 {name=l128 lab=rpi}
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 1080 1600 0 0 {name=l140 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1700 0 0 {name=MD5 l=0.5u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1700 0 1 {name=l146 lab=vssa}
 C {devices/lab_pin.sym} 1080 1700 0 0 {name=l144 lab=dbnc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1800 0 1 {name=MD6 l=40u w=10u ng=2 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1800 0 1 {name=MD6 l=20u w=5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1830 0 0 {name=l149 lab=vssa}
 C {devices/lab_pin.sym} 1120 1800 0 0 {name=l150 lab=vssa}
 N 1120 1330 1120 1370 {}

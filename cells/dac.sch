@@ -6,7 +6,7 @@ S {}
 E {}
 T {unit i: t high sinks iu from outp and sources iu into outn} -400 -760 0 0 0.3 0.3 {}
 T {iu = 5.714 uA, same gate lines as the replica in bias} -400 -730 0 0 0.3 0.3 {}
-T {source 32u/12u and sink 10u/40u: about 400 um2 each for 0.1% unit sigma, which the second harmonic at slow needs} -400 -700 0 0 0.3 0.3 {}
+T {source 16u/6u and sink 5u/20u: about 100 um2 each for 0.2% unit sigma} -400 -700 0 0 0.3 0.3 {}
 T {long pmos source in moderate inversion, 0.18 V vds at slow (1.08 V, 0.6 V out)} -400 -670 0 0 0.3 0.3 {}
 T {small cascode and switches keep the switched node fast (0.3 ns settling at slow)} -400 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdda}
@@ -31,12 +31,12 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p19 lab=tb6}
 C {devices/iopin.sym} -400 -220 0 0 {name=p20 lab=tb7}
 C {devices/iopin.sym} 3500 480 0 0 {name=p21 lab=outp}
 C {devices/iopin.sym} 3500 520 0 0 {name=p22 lab=outn}
-T {source, 400 um2 for matching} -400 -10 0 0 0.25 0.25 {}
+T {source, 100 um2 for matching} -400 -10 0 0 0.25 0.25 {}
 T {cascode, small for speed} -400 190 0 0 0.25 0.25 {}
 T {switches, minimum length} -400 490 0 0 0.25 0.25 {}
 T {cascode, small for speed} -400 790 0 0 0.25 0.25 {}
-T {sink, 400 um2 for matching} -400 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=12u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sink, 100 um2 for matching} -400 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=6u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1_1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1_2 lab=dbp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l1_4 lab=vdda}
@@ -76,13 +76,13 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l1_26 lab=dbnc}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l1_28 lab=vssa}
 N 20 830 20 970 {}
 C {devices/lab_wire.sym} 20 900 0 0 {name=l1_27 lab=ns1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNS1 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNS1 l=20u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l1_30 lab=dbn}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l1_31 lab=vssa}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l1_32 lab=vssa}
 N 20 480 520 480 {}
 N 220 520 720 520 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPS2 l=12u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPS2 l=6u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l2_1 lab=vdda}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l2_2 lab=dbp}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l2_4 lab=vdda}
@@ -122,13 +122,13 @@ C {devices/lab_pin.sym} 480 800 0 0 {name=l2_26 lab=dbnc}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l2_28 lab=vssa}
 N 520 830 520 970 {}
 C {devices/lab_wire.sym} 520 900 0 0 {name=l2_27 lab=ns2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNS2 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNS2 l=20u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l2_30 lab=dbn}
 C {devices/lab_pin.sym} 520 1030 0 1 {name=l2_31 lab=vssa}
 C {devices/lab_pin.sym} 520 1000 0 1 {name=l2_32 lab=vssa}
 N 520 480 1020 480 {}
 N 720 520 1220 520 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPS3 l=12u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPS3 l=6u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l3_1 lab=vdda}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l3_2 lab=dbp}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l3_4 lab=vdda}
@@ -168,13 +168,13 @@ C {devices/lab_pin.sym} 980 800 0 0 {name=l3_26 lab=dbnc}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l3_28 lab=vssa}
 N 1020 830 1020 970 {}
 C {devices/lab_wire.sym} 1020 900 0 0 {name=l3_27 lab=ns3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MNS3 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MNS3 l=20u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l3_30 lab=dbn}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l3_31 lab=vssa}
 C {devices/lab_pin.sym} 1020 1000 0 1 {name=l3_32 lab=vssa}
 N 1020 480 1520 480 {}
 N 1220 520 1720 520 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPS4 l=12u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPS4 l=6u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l4_1 lab=vdda}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l4_2 lab=dbp}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l4_4 lab=vdda}
@@ -214,13 +214,13 @@ C {devices/lab_pin.sym} 1480 800 0 0 {name=l4_26 lab=dbnc}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l4_28 lab=vssa}
 N 1520 830 1520 970 {}
 C {devices/lab_wire.sym} 1520 900 0 0 {name=l4_27 lab=ns4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNS4 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNS4 l=20u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l4_30 lab=dbn}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l4_31 lab=vssa}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l4_32 lab=vssa}
 N 1520 480 2020 480 {}
 N 1720 520 2220 520 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPS5 l=12u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPS5 l=6u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l5_1 lab=vdda}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l5_2 lab=dbp}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l5_4 lab=vdda}
@@ -260,13 +260,13 @@ C {devices/lab_pin.sym} 1980 800 0 0 {name=l5_26 lab=dbnc}
 C {devices/lab_pin.sym} 2020 800 0 1 {name=l5_28 lab=vssa}
 N 2020 830 2020 970 {}
 C {devices/lab_wire.sym} 2020 900 0 0 {name=l5_27 lab=ns5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MNS5 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MNS5 l=20u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l5_30 lab=dbn}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l5_31 lab=vssa}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=l5_32 lab=vssa}
 N 2020 480 2520 480 {}
 N 2220 520 2720 520 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPS6 l=12u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPS6 l=6u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l6_1 lab=vdda}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l6_2 lab=dbp}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l6_4 lab=vdda}
@@ -306,13 +306,13 @@ C {devices/lab_pin.sym} 2480 800 0 0 {name=l6_26 lab=dbnc}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l6_28 lab=vssa}
 N 2520 830 2520 970 {}
 C {devices/lab_wire.sym} 2520 900 0 0 {name=l6_27 lab=ns6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MNS6 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MNS6 l=20u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 1000 0 0 {name=l6_30 lab=dbn}
 C {devices/lab_pin.sym} 2520 1030 0 1 {name=l6_31 lab=vssa}
 C {devices/lab_pin.sym} 2520 1000 0 1 {name=l6_32 lab=vssa}
 N 2520 480 3020 480 {}
 N 2720 520 3220 520 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPS7 l=12u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPS7 l=6u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l7_1 lab=vdda}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l7_2 lab=dbp}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l7_4 lab=vdda}
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 2980 800 0 0 {name=l7_26 lab=dbnc}
 C {devices/lab_pin.sym} 3020 800 0 1 {name=l7_28 lab=vssa}
 N 3020 830 3020 970 {}
 C {devices/lab_wire.sym} 3020 900 0 0 {name=l7_27 lab=ns7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MNS7 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=MNS7 l=20u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 1000 0 0 {name=l7_30 lab=dbn}
 C {devices/lab_pin.sym} 3020 1030 0 1 {name=l7_31 lab=vssa}
 C {devices/lab_pin.sym} 3020 1000 0 1 {name=l7_32 lab=vssa}
@@ -360,8 +360,8 @@ N 3020 480 3360 480 {}
 N 3360 480 3500 480 {}
 N 3220 520 3400 520 {}
 N 3400 520 3500 520 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 450 2 0 {name=Cwoutp model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3360 450 2 0 {name=Cwoutp model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 3360 420 0 0 {name=lwoutpb lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 3400 550 0 0 {name=Cwoutn model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3400 550 0 0 {name=Cwoutn model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 3400 580 0 0 {name=lwoutnb lab=vssa}
 T {wire load: output bus across the seven units} 3300 620 0 0 0.25 0.25 {}
