@@ -21,9 +21,9 @@ rclk clk_s clk 50
 vpd pd 0 0
 xclock vddd 0 clk pd 0 ck ckb clkgen
 
-* the other six comparators on ck (tail gate and kickback capacitors, about 124 fF each) and
+* the other six comparators on ck (tail gate and kickback capacitors, about 55 fF each) and
 * ten logic flops
-cck ck 0 774f
+cck ck 0 360f
 
 * successive approximation of the threshold in d, the differential at the summing node.
 * Edges first, first + 2, ... see d + prime, so the comparator always decides low before a
@@ -51,10 +51,10 @@ rx2p dp x2p 100
 rx2n dn x2n 100
 xsum x1p x1n x2p x2n qp qn 0 sumnet
 
-* the other six comparators' inputs with the clock low (32.4 fF each) and dac0's outputs
+* the other six comparators' inputs with the clock low (15.4 fF each) and dac0's outputs
 * (27 fF), from the summing node's pole in the flash
-cqp qp 0 221f
-cqn qn 0 221f
+cqp qp 0 120f
+cqn qn 0 120f
 
 xc vdda 0 ck qp qn vref vref d db comparator
 

@@ -21,7 +21,7 @@ vpd pd 0 0
 xclock vddd 0 clk pd 0 ck ckb clkgen
 
 * the other six comparators and the logic flops on ck
-cck ck 0 774f
+cck ck 0 360f
 
 * bias with both DACs on, and the ladder
 vbias bias_en 0 {vdd}
@@ -42,8 +42,8 @@ rx2n dn x2n 100
 xsum x1p x1n x2p x2n qp qn 0 sumnet
 
 * the other six comparators' inputs with the clock low and dac0's outputs
-cqp qp 0 221f
-cqn qn 0 221f
+cqp qp 0 120f
+cqn qn 0 120f
 
 xc vdda 0 ck qp qn t0 t0 d db comparator
 

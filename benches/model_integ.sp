@@ -44,8 +44,8 @@ vm2p o1n i2p 0
 vm2n o1p i2n 0
 xint2 i2p i2n o2p o2n o2p o2n vgp2 vgn2 cm2 cm2 vref ib2 trim0 trim1 trim2 trim3 rst2 bias_en vdda 0 integ2
 xsum o1n o1p o2n o2p qp qn 0 sumnet
-xcqp qp 0 cparasitic c=221f
-xcqn qn 0 cparasitic c=221f
+xcqp qp 0 cparasitic c=120f
+xcqn qn 0 cparasitic c=120f
 
 * the plates of the switched-off trim capacitors are held only by leakage
 .option rshunt=1e11

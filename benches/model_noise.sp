@@ -37,8 +37,8 @@ catn atn 0 1p
 * the summing node as the load; integ2 is left out, because in reset it has a second operating
 * point with its virtual grounds near 0 V, which the operating point here fell into at slow
 xsum o1n o1p o1n o1p qp qn 0 sumnet
-xcqp qp 0 cparasitic c=221f
-xcqn qn 0 cparasitic c=221f
+xcqp qp 0 cparasitic c=120f
+xcqn qn 0 cparasitic c=120f
 
 * differential dc servo, a stand-in for the modulator loop that sets the operating point and
 * takes the odd DAC unit's current; its time constant keeps it out of the noise band

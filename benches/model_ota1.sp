@@ -50,8 +50,8 @@ catn atn 0 1p
 * next stage: integ2 (inputs crossed, in reset) and the summing node with seven comparator inputs
 xi2 on1 op1 op2 on2 op2 on2 vgp2 vgn2 cmo2 cmo2 vcm ib2 t0 t1 t2 t3 rst2 ben vdd2 0 integ2
 xs on1 op1 on2 op2 qp qn 0 sumnet
-xcqp qp 0 cparasitic c=78f
-xcqn qn 0 cparasitic c=78f
+xcqp qp 0 cparasitic c=35f
+xcqn qn 0 cparasitic c=35f
 
 * differential dc servo on integ1, a stand-in for the dac loop that sets the operating point in
 * the modulator; its time constant keeps it out of every ac run

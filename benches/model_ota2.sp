@@ -40,8 +40,8 @@ iic 0 cmo2 dc 0 ac 0
 
 * summing node with seven comparator inputs
 xs o1n o1p on2 op2 qp qn 0 sumnet
-xcqp qp 0 cparasitic c=78f
-xcqn qn 0 cparasitic c=78f
+xcqp qp 0 cparasitic c=35f
+xcqn qn 0 cparasitic c=35f
 
 * differential dc servo, a stand-in for the modulator loop that sets the operating point;
 * its time constant keeps it out of every ac run

@@ -50,10 +50,10 @@ N 280 -80 280 0 {}
 N 120 -120 320 -120 {}
 N 80 -80 280 -80 {}
 T {latch: l = 0.3u on the nmos regenerates faster than minimum l at slow} -60 -290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 200 0 0 {name=Minp l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 1 {name=Mrefn l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=Mrefp l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 1 {name=Minn l=0.4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 200 0 0 {name=Minp l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 1 {name=Mrefn l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=Mrefp l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 1 {name=Minn l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -100 200 0 1 {name=l15 lab=vssa}
 C {devices/lab_pin.sym} 60 200 0 0 {name=l16 lab=vssa}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l17 lab=vssa}
@@ -70,7 +70,7 @@ N 340 170 340 100 {}
 N 340 100 320 100 {}
 N 500 170 540 100 {}
 N 540 100 340 100 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 430 0 0 {name=Mtail l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 430 0 0 {name=Mtail l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 430 0 0 {name=l21 lab=ck}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l22 lab=vssa}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l23 lab=vssa}
@@ -84,33 +84,33 @@ N 60 230 60 340 {}
 N 340 230 340 340 {}
 N 220 400 220 340 {}
 C {devices/lab_wire.sym} 220 340 0 0 {name=l24 lab=tail}
-T {input pairs: 12u/0.4u in two fingers, w*l for offset sigma} -260 500 0 0 0.25 0.25 {}
-T {tail: clocked, four fingers of 8u; the pair sources rise to about 0.46 V while ck is low} -260 525 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -220 260 0 0 {name=Ccinp model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+T {input pairs: w*l for offset sigma, narrow so that qp and qn see little capacitance while ck is low} -260 500 0 0 0.25 0.25 {}
+T {tail: clocked, two fingers of 8u; the pair sources rise to about 0.46 V while ck is low} -260 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -220 260 0 0 {name=Ccinp model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
 N -140 200 -220 200 {}
 N -220 200 -220 230 {}
 C {devices/lab_pin.sym} -220 290 0 0 {name=l25 lab=ck}
 N -220 200 -220 160 {}
 C {devices/lab_pin.sym} -220 160 0 0 {name=l26 lab=inp}
-C {sg13g2_pr/cap_cmim.sym} 160 260 0 0 {name=Ccrefn model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 260 0 0 {name=Ccrefn model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
 N 100 200 160 200 {}
 N 160 200 160 230 {}
 C {devices/lab_pin.sym} 160 290 0 1 {name=l27 lab=ck}
 N 160 200 160 160 {}
 C {devices/lab_pin.sym} 160 160 0 1 {name=l28 lab=refn}
-C {sg13g2_pr/cap_cmim.sym} 240 260 0 0 {name=Ccrefp model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 260 0 0 {name=Ccrefp model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
 N 300 200 240 200 {}
 N 240 200 240 230 {}
 C {devices/lab_pin.sym} 240 290 0 0 {name=l29 lab=ck}
 N 240 200 240 160 {}
 C {devices/lab_pin.sym} 240 160 0 0 {name=l30 lab=refp}
-C {sg13g2_pr/cap_cmim.sym} 620 260 0 0 {name=Ccinn model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 260 0 0 {name=Ccinn model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
 N 540 200 620 200 {}
 N 620 200 620 230 {}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l31 lab=ck}
 N 620 200 620 160 {}
 C {devices/lab_pin.sym} 620 160 0 1 {name=l32 lab=inn}
-T {kickback capacitors: 16 ff from each input gate to ck return the charge that the channels draw at the rising edge; their size sets the threshold scale} -260 550 0 0 0.25 0.25 {}
+T {kickback capacitors: 6 ff from each input gate to ck return the charge that the channels draw at the rising edge, so both pairs decide near 0.55 V} -260 550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mpsl l=0.13u w=1.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -200 0 1 {name=Mpql l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mnql l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
