@@ -446,11 +446,38 @@ Output limits read too early at typical
    read after 30 ns of ramp.
 
 sndr_model_mm at slow
-   Two of the five mismatch samples were run at slow before CI. Sample 1 read 55.68 dB and sample
-   2 56.21 dB, where the nominal slow run reads 57.5 to 57.9 dB (a single 16384-code record moved
-   by 0.4 dB between two commits whose parameters differed by a fraction of a mV and a ps). In
-   sample 1 the fifth threshold sat 21 mV from the other sample's, about 0.4 of a step. The row
-   follows the comparator's offset, which stays open.
+   Sample 1 read 55.68 dB where the nominal slow run reads 57.50 dB (``signoff sim`` of commit
+   e9c5390, the same figures as the signoff run of commit 452e5d3). Model runs on that sim's
+   parameter files, averaged over 16 noise seeds, put the loss in harmonics, not noise. Sample 1
+   carries a second harmonic at -61 dBc from its DAC units (spread 0.23% at slow) and a fourth at
+   -65 dBc from its thresholds (the fifth sits 17 mV, 0.35 step, off nominal), and without them its
+   noise reads 57.8 dB. Nominal DAC units alone give 56.69 dB and nominal thresholds alone 55.98
+   dB. Halving the DAC unit errors and cutting the threshold errors to 0.7 of their values gives
+   56.8 dB. At slow the comparator's latch and output devices set 6.2 mV of the 8.0 mV threshold
+   spread and its input pairs 5.3 mV, everything outside the comparator 0.8 mV (seven-comparator
+   deck, five samples, mismatch switched off by group). Three attempts were reverted
+   (signoff/pending), and this release has no fix. Scaling every threshold by 0.94 would raise
+   every sample by about 0.4 dB, but the 48.8 mV step must stay, so that needs a refit of the
+   integrator gains.
+
+DAC units at four times the area
+   Units of 32u/12u and 10u/40u, with the replica and the dbn generator built from the same units,
+   read 0.085% unit sigma (``signoff sim`` of commit b5f9d7b). bias_start then read 872, 897 and
+   863 ns at typ, slow and fast against 500 ns, and settle_margin 0.67 to 0.70. The gate area on
+   dbp and dbn grew 3.6 and 2.9 times, the replica amplifier's 20 uA tail slews dbp, and the
+   replica loop's unity gain fell from about 5 to 1.6 MHz. A 10u/40u NMOS carries up to 10% more
+   than a 5u/20u one at the same gate, so the ladder and dac0 currents moved by 3 to 5%. The change
+   was reverted. Better DAC matching at this bias speed needs data-weighted averaging or an active
+   driver on dbn.
+
+Comparator pairs at twice the area
+   Pairs of 12u/0.4u in two fingers read 0.106 and 0.102 step in comparator_offset_sigma with 12
+   and 16 fF kickback capacitors, and the decision time at slow did not change (``signoff sim`` of
+   commits 4e0d4b0 and 4363144). The closed-loop flash gain fell to 0.86 to 0.90, the model's
+   threshold spread at slow stayed at 7.5 to 7.8 mV, and sndr_model_mm's sample 1 read 55.00 and
+   55.73 dB. The kickback capacitance sets the threshold span in the model bench's
+   seven-comparator deck but not in the closed-loop flash deck, and with 16 fF the delay deck's
+   +-24 mV window missed the middle comparator in three samples. Both were reverted.
 
 Trim measurement with a fixed ramp ratio
    The first procedure measured the bus at code 7 only and took RC as the bus time constant over a
