@@ -645,7 +645,7 @@ of the fourteen block runs of about 3 CPU-minutes. A whole CI at trtol = 100 too
 (commit bd147d8), but stopped two runs and lost 3.7 dB of the sine run's SNDR (55.15 dB, solver
 comparison), so trtol stays at 20.
 
-The clean-clone CI of commit 56c4b43 at the project's setting printed USER_FIGURE s of user and
-SYS_FIGURE s of system time, CPU_FIGURE CPU-minutes, and WALL_FIGURE s of wall time on 8 cores. The sine run
+The clean-clone CI of commit 56c4b43 at the project's setting printed 20255 s of user and
+83 s of system time, 339 CPU-minutes, and 5496 s of wall time on 8 cores. The sine run
 (about 81 CPU-minutes) and the six dc runs (about 14 each) are now most of it, and both need fewer
 MOS or timepoints a clock in the core.

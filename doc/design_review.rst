@@ -106,7 +106,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - high
      - The wake bench steps the input to +0.5 FS after the 64 zero-input codes and decodes the
        code pins.
-     - wake bench, own row code_pins at every corner: 0.00, 0.45 and 0.00 %FS at typical, slow and fast.
+     - wake bench, own row code_pins at every corner: 0.00, 0.45 and -0.45 %FS at typical, slow and
+       fast (signoff run of commit 56c4b43).
    * - S2
      - Powering up with pd low leaves the synchroniser and counter in arbitrary states, so valid
        can rise before the bias has settled, or the macro can stay dark.
@@ -158,7 +159,7 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        3.7 dB.
      - The CPU time that .ci/run prints and the cost table in the design notes: 432 CPU-minutes
        on a clean clone of commit b55412e, 427 on commit 452e5d3 with the model, logic and flow
-       benches added, and CPU_FIGURE on commit 56c4b43 with the sequencer in Icarus and shared block
+       benches added, and 339 on commit 56c4b43 with the sequencer in Icarus and shared block
        runs. Not met, listed in signoff/pending.
    * - F4
      - bias_start loads the OTA bias lines with a small diode, so it cannot see the 11 and 5 pF of
