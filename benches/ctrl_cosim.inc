@@ -1,8 +1,8 @@
 * The sequencer as its synthesised kit-cell netlist in Icarus, inside ngspice through d_cosim, in
 * place of the transistor netlist. Its logic timing is the flow's (slow and fast library corners);
-* here the analog blocks see its outputs through a kit buffer each, and its inputs load the core
-* with the Liberty input capacitance of the cells that they drive. The input bridges' 50 ps and
-* the netlist's 70 ps (model line), with the output ramp and buffer, give about the 0.34 ns from
+* here the analog blocks see its outputs through a kit buffer or inverter each, and its inputs load
+* the core with the Liberty input capacitance of the cells that they drive. The input bridges' 50 ps
+* and the netlist's 70 ps (model line), with the output ramp and buffer, give about the 0.34 ns from
 * ck to bias_en of the transistor netlist at typical.
 .include ../build/logic/ctrl_cosim_model.inc
 
