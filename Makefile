@@ -120,8 +120,8 @@ flow:
 flow-png: flow
 	python3 scripts/plot_layout.py $(FLOW_GDS) doc/plots/oriel_ctrl_layout.png --width 480
 
-# pd released at eight phases of the clock at typ, outside CI. Each run takes about an hour of
-# CPU, so run it as make -j2 wake-phases.
+# pd released at eight phases of the clock at typ, outside CI. Each run takes about half an hour
+# of CPU, so run it as make -j8 wake-phases.
 WAKE_PHASES := 0 1 2 3 4 5 6 7
 
 wake-phases: $(WAKE_PHASES:%=build/wake_phases/phase%/done)

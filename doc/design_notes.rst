@@ -262,7 +262,10 @@ Operating point of the sine deck at slow
    stepping and source stepping failed and ngspice's transient fallback found it. Both runs then
    went on without a stop for about 18.5 CPU-minutes each (about a fifth of the record) and were ended
    for time, so neither printed its figures. The dc deck at slow, whose rig is the same apart from
-   the input, converges by gmin stepping with both inputs. The cause at slow is not found yet.
+   the input, converges by gmin stepping with both inputs. Those runs shunted every node with
+   1 Tohm. With the core rig's 1 Gohm the sine deck at slow (commit 1b9f709, its first 2 ns, outside
+   CI) failed dynamic and true gmin stepping and converged by source stepping, without the
+   transient fallback.
 
 Solver comparison
    Whole runs of the first-cut blocks (integ1 as schematic) on decks written by ``signoff sim`` at
@@ -331,6 +334,32 @@ Solver comparison
    3330 CPU-s (58.88 dB in 4878 CPU-s at trtol = 20, commit 452e5d3) with the harmonics where they
    were (h2 -71.8, h3 -74.1 dBc), so the looser step control raises the noise floor. The project
    therefore stays at trtol = 20.
+
+Charge tolerance
+   ngspice's truncation test floors every charge state at chgtol (0.01 pC by default), so the
+   small switching nodes of the comparators, the latches and the DAC switches set most timepoints.
+   On 20 clocks of the dc deck at typical (+0.5 FS, decks from ``signoff sim`` of commit 1b9f709,
+   outside CI) device evaluation was 87% of the analysis time, and a looser chgtol cut the work:
+
+   =========  ==========  ==========  ========
+   chgtol     Iterations  Timepoints  Rejected
+   =========  ==========  ==========  ========
+   0.01 pC    13709       3536        812
+   0.1 pC     8705        1874        369
+   1 pC       5341        914         7
+   =========  ==========  ==========  ========
+
+   The block runs at typical read the seven thresholds within 0.73 mV of a run at 0.001 pC at the
+   default, within 3.4 mV at 0.1 pC and within 4.9 mV at 1 pC, and the loop delay within 2 ps at
+   each. The whole sine deck at typical with 0.1 pC took 26.2 CPU-minutes against 42.6 at the
+   default and read 56.81 dB, h2 -73.2 dBc, h3 -69.9 dBc, 1.651 mW and a first-integrator peak of
+   0.46 FS, where the default reads 58.88 dB, -71.7 dBc, -72.9 dBc, 1.659 mW and 0.34 FS. One
+   record does not separate the 2 dB from the spread of short records, but the power moved by 0.5%.
+   At 1 pC the sine deck stopped 226 ns in. At 0.1 pC both dc runs at slow stopped at 476 and 555
+   ns with "trouble with node vref", as every looser setting has, while the wake deck at slow ran
+   through. On the first 600 ns of the dc deck at slow (dcin = -0.5) KLU stopped at 486 ns, and
+   0.05 pC, the vref pin without its 2 pF pad, or 20 ohm in the decoupling branch each ran through,
+   so the stop only moves. CI keeps the default.
 
 Operating point at slow
    At slow the operating point of oriel_core failed through gmin and source stepping, and

@@ -80,9 +80,10 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        the wake bench puts every wake event one clock earlier than the transistors do. A latch
        that holds the gate's enable while clk is high removes the short pulse, but is not in this
        release (design notes, short first clock pulse after pd).
-     - wake and pd benches, rows wake_valid, wake_mean and pd_current. ``make wake-phases`` sweeps
-       the release over eight clock phases with the transistor netlist, but was not run in this
-       release for its cost (about eight CPU-hours). The logic testbench releases pd in both clock
+     - wake and pd benches, rows wake_valid, wake_mean and pd_current. ``make wake-phases`` swept
+       the release over eight clock phases at typical with the transistor netlist (commit 1b9f709,
+       outside CI): valid rose on the 130th edge after the release at every phase, 0.807 to
+       0.813 us after it (doc/wake_phases.rst). The logic testbench releases pd in both clock
        phases around the model and checks every output cycle by cycle.
    * - R9
      - A 1024-code record of an ideal loop spreads by several dB with input phase and window, so a
@@ -217,6 +218,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        which the flash deck at slow converges by source stepping.
      - dc at slow, both inputs, completed at the project's setting in the signoff run of commit
        b55412e, and with dl and dr resets in a run outside CI. The sine deck at slow and fast,
-       outside CI: the operating point converges by gmin stepping at fast but needs the transient
-       fallback at slow, and both ran about a fifth of the record without a stop (design notes).
-       Open in signoff/pending.
+       outside CI: the operating point converges by gmin stepping at fast but needed the transient
+       fallback at slow with 1 Tohm shunts, and both ran about a fifth of the record without a stop.
+       With the core rig's 1 Gohm shunts the sine deck at slow converges by source stepping (commit
+       1b9f709, outside CI). A charge tolerance of 0.1 pC stopped both dc runs at slow at vref
+       (design notes, charge tolerance), so the stop under looser tolerances stays open.

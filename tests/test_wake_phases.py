@@ -66,3 +66,9 @@ def test_run_folder_needs_one_run_with_its_release(tmp_path):
     (run / "run.sp").write_text("* deck\n.param vdd=1.2\n")
     with pytest.raises(ValueError):
         wake_phases.run_folder(tmp_path)
+
+
+def test_percent_drops_the_sign_of_a_rounded_zero():
+    assert wake_phases.percent(-1e-17) == "0.000"
+    assert wake_phases.percent(-0.4464) == "-0.446"
+    assert wake_phases.percent(0.4464) == "0.446"

@@ -121,7 +121,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the list of o
 | `make test` | builds everything, runs the unit tests and `signoff run` on `signoff/integ1.toml` and `signoff/oriel.toml` |
 | `make model-sweep` | the model's SNDR against input level, largest stable input, overload recovery and a 65536-code spectrum, into `doc/model_results.rst` |
 | `make flow` | oriel_ctrl through the kit's OpenROAD flow (also run by the `flow` bench); `make flow-png` draws the routed block |
-| `make wake-phases` | the wake bench with pd released at eight phases of the clock at typical, into `doc/wake_phases.rst` (about eight CPU-hours) |
+| `make wake-phases` | the wake bench with pd released at eight phases of the clock at typical, into `doc/wake_phases.rst` (about 32 CPU-minutes a phase with eight at once) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into `doc/crossings.rst` |
 | `make results` | the results table above and in the datasheet, from the last signoff run's figures |
 | `make plots` | the transistor spectrum and the wake-up plot of the datasheet, from the last signoff run |
