@@ -678,3 +678,11 @@ The clean-clone CI of commit 56c4b43 at the project's setting printed 20255 s of
 83 s of system time, 339 CPU-minutes, and 5496 s of wall time on 8 cores. The sine run
 (about 81 CPU-minutes) and the six dc runs (about 14 each) are now most of it, and both need fewer
 MOS or timepoints a clock in the core.
+
+The clean-clone CI of commit a062675, whose decks, options and figures are those of commit
+56c4b43, ran with nothing else on the machine and printed 9847 s of user and 50 s of system time,
+165 CPU-minutes, and 2692 s of wall time on 8 cores. Its sine run took 42.0 CPU-minutes (2.38 CPU-s
+a clock), its dc runs 6.4 to 7.1 each, and its nine sets of block runs 1.5 to 2.2 each. The earlier
+runs' CPU times are about twice these for the same decks, so a run's CPU time follows the load
+beside it and the host, and the margin to 180 CPU-minutes is small on a busy or slower machine.
+The sine run is the longest and sets the wall time.
