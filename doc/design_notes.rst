@@ -350,8 +350,8 @@ Charge tolerance
    =========  ==========  ==========  ========
 
    The block runs at typical read the seven thresholds within 0.73 mV of a run at 0.001 pC at the
-   default, within 3.4 mV at 0.1 pC and within 4.9 mV at 1 pC, and the loop delay within 2 ps at
-   each. The whole sine deck at typical with 0.1 pC took 26.2 CPU-minutes against 42.6 at the
+   default, within 3.4 mV at 0.1 pC and within 4.9 mV at 1 pC, and the loop delay within 2.1 ps
+   at each. The whole sine deck at typical with 0.1 pC took 26.2 CPU-minutes against 42.6 at the
    default and read 56.81 dB, h2 -73.2 dBc, h3 -69.9 dBc, 1.651 mW and a first-integrator peak of
    0.46 FS, where the default reads 58.88 dB, -71.7 dBc, -72.9 dBc, 1.659 mW and 0.34 FS. One
    record does not separate the 2 dB from the spread of short records, but the power moved by 0.5%.
@@ -682,7 +682,7 @@ MOS or timepoints a clock in the core.
 The clean-clone CI of commit a062675, whose decks, options and figures are those of commit
 56c4b43, ran with nothing else on the machine and printed 9847 s of user and 50 s of system time,
 165 CPU-minutes, and 2692 s of wall time on 8 cores. Its sine run took 42.0 CPU-minutes (2.38 CPU-s
-a clock), its dc runs 6.4 to 7.1 each, and its nine sets of block runs 1.5 to 2.2 each. The earlier
+a clock), its dc runs 6.4 to 7.1 each, and its eight sets of block runs 1.5 to 2.2 each. The earlier
 runs' CPU times are about twice these for the same decks, so a run's CPU time follows the load
 beside it and the host, and the margin to 180 CPU-minutes is small on a busy or slower machine.
 The sine run is the longest and sets the wall time.

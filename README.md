@@ -28,8 +28,9 @@ prototype's sampled loop response (excess-loop-delay compensation).
 
 The table gives every row of the specification and of `signoff/oriel.toml` at the three locked
 corners, from the `signoff run` of commit 56c4b43 on a clean clone, and is the same table as the
-datasheet's. The clean-clone run of commit a062675 printed the same figures. The Source column says where each figure comes from: the real-number model (whose
-parameters come from block runs that its bench makes at the same corner and sample), transistors with
+datasheet's. The clean-clone run of commit a062675 printed the same figures. The Source column
+says where each figure comes from: the real-number model (whose parameters come from block runs
+that its bench makes at the same corner and sample), transistors with
 integ1 simulated from its Magic extraction (capacitance only) and the other cells from their
 schematics with estimated wire loads, schematics alone, the logic simulation, or the OpenROAD flow.
 A mismatch row gives the sigma of its samples at typical, and a row with samples at slow gives each
