@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Trim search at 27 C, then both time constants at the corner's temperature with the chosen code."""
+"""Trim search at 27 C on integ1's extraction, then both time constants at the corner's temperature with
+the chosen code, on the extraction and on integ1's schematic."""
 
 import os
 import re
@@ -13,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "build" / "xschem" / "integ1.spice"
 TAU1, TAU2 = 6.25e-9, 12.5e-9
 RELEASE = 5e-9
 WINDOW = (RELEASE + 2e-9, RELEASE + 18e-9)
@@ -52,14 +54,48 @@ def read_include_code(text):
     return int(pick), float(found["ratio"])
 
 
-def simulate(folder, name, code, temp):
+def schematic_subckt(netlist, cell):
+    """A cell's xschem netlist as a subcircuit: its commented .subckt line made live, without .end."""
+    lines = netlist.splitlines()
+    heads = [line for line in lines if line.split()[:2] == ["**.subckt", cell]]
+    if len(heads) != 1 or "**.ends" not in lines:
+        raise RuntimeError(f"the xschem netlist of {cell} has no .subckt and .ends lines")
+    devices = [line for line in lines if line.strip() and not line.startswith("*") and line.strip() != ".end"]
+    if not devices or any(line.startswith(".") for line in devices):
+        raise RuntimeError(f"the xschem netlist of {cell} holds no devices or other dot lines")
+    return "\n".join([heads[0][2:], *devices, f".ends {cell}"]) + "\n"
+
+
+def replace_subckt(cells, cell, subckt):
+    """The cells file with one cell's subcircuit replaced by another of the same ports."""
+    pattern = re.compile(rf"(?ms)^\.subckt {cell}\s.*?^\.ends\b[^\n]*\n?")
+    found = pattern.findall(cells)
+    if len(found) != 1:
+        raise RuntimeError(f"the bench's cells hold {len(found)} subcircuits {cell}, not one")
+    if found[0].split("\n", 1)[0].split() != subckt.split("\n", 1)[0].split():
+        raise RuntimeError(f"the schematic of {cell} has other ports than its extraction")
+    return pattern.sub(lambda _: subckt, cells)
+
+
+def schematic_cells(folder):
+    """The bench's cells with integ1's schematic in place of its extraction."""
+    if not SCHEMATIC.exists():
+        raise RuntimeError(f"no schematic netlist {SCHEMATIC.relative_to(ROOT)}; run make netlists")
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    path = folder / "cells_schematic.spice"
+    path.write_text(replace_subckt(cells, "integ1", schematic_subckt(SCHEMATIC.read_text(), "integ1")))
+    return path
+
+
+def simulate(folder, name, code, temp, netlist=None):
     """One ramp run; returns each integrator's RC (from the capacitor's ramp against the resistor's
     voltage) and its effective time constant (from the output's ramp against the input), in seconds."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     header = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
     body = (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)[1]
     body = body.replace(".control", f".param code={code}\n.control", 1).replace("wrdata ramp.txt", f"wrdata {name}.txt")
-    run_deck(folder, name, f"trim run {name}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    run_deck(folder, name, f"trim run {name}\n{header}\n.include {netlist}\n{body}")
     table = np.loadtxt(folder / f"{name}.txt", ndmin=2)
     if table.shape[1] != 20:
         raise RuntimeError(f"{name}.txt: expected 10 pairs of columns")
@@ -103,6 +139,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     # at 27 C the search already ran the chosen code
     tau1, ramp1, tau2, ramp2 = runs[code] if temp == SEARCH_TEMP else simulate(folder, "corner", code, temp)
+    sch1, _, sch2, _ = simulate(folder, "schematic", code, temp, schematic_cells(folder))
     production, ratio = include_code(folder)
     print("search at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in sorted(search.items())))
     print(f"trim_code = {code}")
@@ -115,6 +152,10 @@ def main():
     print(f"ramp2_ns = {ramp2 * 1e9:.4f}")
     print(f"tau1_err_pct = {100 * (tau1 / TAU1 - 1):.3f}")
     print(f"tau2_err_pct = {100 * (tau2 / TAU2 - 1):.3f}")
+    print(f"tau1_sch_ns = {sch1 * 1e9:.4f}")
+    print(f"tau2_sch_ns = {sch2 * 1e9:.4f}")
+    print(f"tau1_sch_err_pct = {100 * (sch1 / TAU1 - 1):.3f}")
+    print(f"tau2_sch_err_pct = {100 * (sch2 / TAU2 - 1):.3f}")
 
 
 if __name__ == "__main__":

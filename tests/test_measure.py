@@ -207,6 +207,56 @@ def test_include_code_is_read_whole():
         trim_bench.read_include_code("v(pick) = 16\nv(ratio) = 1.0\n")
 
 
+XSCHEM_CELL = """** sch_path: cells/cell.sch
+**.subckt cell a b vssa
+*.ipin a
+XR1 a mid vssa rppd w=1u l=4u m=1 b=0
+XC1 mid b cap_cmim w=3u l=3u m=2
+**.ends
+.end
+"""
+EXTRACTED = """* The cells of bench trim
+* cell, extracted by Magic
+.subckt cell a b vssa
+X0 a b cap_cmim l=3u w=3u
+C0 a b 1.5f
+.ends cell
+
+* other
+.subckt other a vssa
+X1 a vssa cap_cmim l=3u w=3u
+.ends other
+"""
+
+
+def test_schematic_subckt_wraps_the_xschem_netlist():
+    import trim_bench
+
+    assert trim_bench.schematic_subckt(XSCHEM_CELL, "cell") == (
+        ".subckt cell a b vssa\nXR1 a mid vssa rppd w=1u l=4u m=1 b=0\nXC1 mid b cap_cmim w=3u l=3u m=2\n.ends cell\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.schematic_subckt(XSCHEM_CELL, "other")
+    with pytest.raises(RuntimeError):
+        trim_bench.schematic_subckt(XSCHEM_CELL.replace("**.ends\n", ""), "cell")
+    with pytest.raises(RuntimeError):
+        trim_bench.schematic_subckt(XSCHEM_CELL.replace("XC1", ".include x.spice\nXC1"), "cell")
+
+
+def test_replace_subckt_swaps_one_cell_only():
+    import trim_bench
+
+    schematic = trim_bench.schematic_subckt(XSCHEM_CELL, "cell")
+    cells = trim_bench.replace_subckt(EXTRACTED, "cell", schematic)
+    assert "C0 a b 1.5f" not in cells and "XR1 a mid vssa" in cells
+    assert cells.count(".subckt cell ") == 1 and ".subckt other a vssa\nX1 a vssa" in cells
+    with pytest.raises(RuntimeError):
+        trim_bench.replace_subckt(EXTRACTED, "cell", schematic.replace("a b vssa", "b a vssa", 1))
+    with pytest.raises(RuntimeError):
+        trim_bench.replace_subckt(EXTRACTED, "missing", schematic)
+    with pytest.raises(RuntimeError):
+        trim_bench.replace_subckt(EXTRACTED + EXTRACTED, "cell", schematic)
+
+
 def write_thermometer(path, codes_per_cycle, period=6.25e-9, first_rise=6.25e-9 / 8, points=8):
     """Retimed bits that change half a period after each rise, sampled `points` times a cycle."""
     rows = []
