@@ -6,6 +6,9 @@ export TMPDIR := /tmp
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+# drawn cells also get a netlist without their estimated wire loads (lvs_ignore), for LVS
+DRAWN := integ1
+LVS_NETLISTS := $(DRAWN:%=build/xschem/lvs/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIG := signoff/oriel.toml
@@ -21,12 +24,17 @@ setup:
 
 build: netlists logic layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 build/xschem/%.spice: cells/%.sch xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+build/xschem/lvs/%.spice: cells/%.sch xschemrc
+	@mkdir -p build/xschem/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set lvs_ignore 1' -o build/xschem/lvs -N $*.spice $< > build/xschem/lvs/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/lvs/$*.log)"; exit 1; }
 
 logic: build/logic/oriel_ctrl.spice build/logic/ctrl_cosim_model.inc
 

@@ -314,7 +314,7 @@ N 1300 340 1340 340 {}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l101 lab=rst}
 C {devices/lab_pin.sym} 1380 370 0 0 {name=l102 lab=rstb}
 T {R1p, R1n: four 9.46 um rppd segments each, 10 kohm, interleaved in the layout} -1340 -60 0 0 0.3 0.3 {}
-T {C0: 24 units of 3.48 um (the array adds about three); C1 to C4: 1, 2, 4, 8 units, 0.03 C_nom a code} -1340 -35 0 0 0.3 0.3 {}
+T {C0: 24 units of 3.48 um, because the drawn array's wiring (Cwfpvg, Cwfnvg) adds about 48 fF; C1 to C4: 1, 2, 4, 8 units, 0.03 C_nom a code} -1340 -35 0 0 0.3 0.3 {}
 T {bank switches scale with their bit; reset gates MR 4/0.13 and 8/0.13 discharge C1 in the reset} -1340 -10 0 0 0.3 0.3 {}
 T {common-mode feedback: Rsp, Rsn eight 19.19 um rppd (40 kohm) sense the output mean, Csp, Csn 8.11 um} 200 800 0 0 0.3 0.3 {}
 T {lead it; pair Mc1, Mc2 8/0.4 on tail Mct 32/4 (ib x4), diode loads Mc3, Mc4 4/0.3; cmo goes out to cmc} 200 825 0 0 0.3 0.3 {}
@@ -599,3 +599,23 @@ N -20 1650 -60 1650 {}
 C {devices/lab_pin.sym} -60 1650 0 1 {name=l215 lab=en}
 N 20 1650 60 1650 {}
 C {devices/lab_pin.sym} 60 1650 0 0 {name=l216 lab=enb}
+C {sg13g2_pr/cap_cpara.sym} -260 300 0 0 {name=Cwfpvg model=cparasitic C=48f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} -260 270 0 1 {name=l301 lab=fp}
+C {devices/lab_pin.sym} -260 330 0 1 {name=l302 lab=vgp}
+C {sg13g2_pr/cap_cpara.sym} -180 300 0 0 {name=Cwfp model=cparasitic C=13f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} -180 270 0 1 {name=l303 lab=fp}
+C {devices/lab_pin.sym} -180 330 0 1 {name=l304 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} -100 300 0 0 {name=Cwvgp model=cparasitic C=24f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} -100 270 0 1 {name=l305 lab=vgp}
+C {devices/lab_pin.sym} -100 330 0 1 {name=l306 lab=vssa}
+T {wire load of the drawn array, from its extraction, left out of LVS} -280 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2220 300 0 0 {name=Cwfnvg model=cparasitic C=48f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} 2220 270 0 0 {name=l307 lab=fn}
+C {devices/lab_pin.sym} 2220 330 0 0 {name=l308 lab=vgn}
+C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=Cwfn model=cparasitic C=13f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} 2300 270 0 0 {name=l309 lab=fn}
+C {devices/lab_pin.sym} 2300 330 0 0 {name=l310 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2380 300 0 0 {name=Cwvgn model=cparasitic C=24f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} 2380 270 0 0 {name=l311 lab=vgn}
+C {devices/lab_pin.sym} 2380 330 0 0 {name=l312 lab=vssa}
+T {wire load of the drawn array, from its extraction, left out of LVS} 2200 380 0 0 0.25 0.25 {}
