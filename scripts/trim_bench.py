@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Trim search at 27 C on integ1's extraction, then both time constants at the corner's temperature with
-the chosen code, on the extraction and on integ1's schematic."""
+"""Trim searches at 27 C on integ1's schematic and on its extraction, then both time constants at the
+corner's temperature: on the schematic at each search's code, and on the extraction at its own."""
 
 import os
 import re
@@ -125,26 +125,34 @@ def include_code(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlists = {"extracted": None, "schematic": schematic_cells(folder)}
+    # (netlist, code, temp): rc1, ramp1, rc2, ramp2
     runs = {}
 
-    def search_tau(code):
-        runs[code] = simulate(folder, f"search{code}", code, SEARCH_TEMP)
-        return runs[code][0]
+    def run(netlist, code, temp):
+        if (netlist, code, temp) not in runs:
+            name = f"{netlist}{code}" + ("" if temp == SEARCH_TEMP else f"_{temp:g}C")
+            runs[netlist, code, temp] = simulate(folder, name, code, temp, netlists[netlist])
+        return runs[netlist, code, temp]
 
-    code, search = measure.search_trim(search_tau, TAU1)
+    searches = {netlist: measure.search_trim(lambda code: run(netlist, code, SEARCH_TEMP)[0], TAU1)
+                for netlist in netlists}
+    code, schematic_code = searches["extracted"][0], searches["schematic"][0]
     if "--full-scan" in sys.argv[1:]:
-        scan = {other: search.get(other) or search_tau(other) for other in range(16)}
+        scan = {other: run("extracted", other, SEARCH_TEMP)[0] for other in range(16)}
         print("full scan at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in scan.items()))
         print(f"full_scan_code = {measure.pick_trim(scan, TAU1)}")
     temp = float(os.environ["SIGNOFF_TEMP"])
-    # at 27 C the search already ran the chosen code
-    tau1, ramp1, tau2, ramp2 = runs[code] if temp == SEARCH_TEMP else simulate(folder, "corner", code, temp)
-    sch1, _, sch2, _ = simulate(folder, "schematic", code, temp, schematic_cells(folder))
-    production, ratio = include_code(folder)
-    print("search at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in sorted(search.items())))
+    tau1, ramp1, tau2, ramp2 = run("schematic", schematic_code, temp)
+    production = run("schematic", code, temp)
+    extracted = run("extracted", code, temp)
+    include, ratio = include_code(folder)
+    for netlist, (_, search) in searches.items():
+        print(f"{netlist} search at 27 C: " + " ".join(f"{key}:{value * 1e9:.3f}ns" for key, value in sorted(search.items())))
     print(f"trim_code = {code}")
-    print(f"include_code = {production}")
-    print(f"code_diff = {production - code}")
+    print(f"schematic_code = {schematic_code}")
+    print(f"include_code = {include}")
+    print(f"code_diff = {include - code}")
     print(f"passive_ratio = {ratio:.4f}")
     print(f"tau1_ns = {tau1 * 1e9:.4f}")
     print(f"tau2_ns = {tau2 * 1e9:.4f}")
@@ -152,10 +160,10 @@ def main():
     print(f"ramp2_ns = {ramp2 * 1e9:.4f}")
     print(f"tau1_err_pct = {100 * (tau1 / TAU1 - 1):.3f}")
     print(f"tau2_err_pct = {100 * (tau2 / TAU2 - 1):.3f}")
-    print(f"tau1_sch_ns = {sch1 * 1e9:.4f}")
-    print(f"tau2_sch_ns = {sch2 * 1e9:.4f}")
-    print(f"tau1_sch_err_pct = {100 * (sch1 / TAU1 - 1):.3f}")
-    print(f"tau2_sch_err_pct = {100 * (sch2 / TAU2 - 1):.3f}")
+    print(f"tau1_production_err_pct = {100 * (production[0] / TAU1 - 1):.3f}")
+    print(f"tau2_production_err_pct = {100 * (production[2] / TAU2 - 1):.3f}")
+    print(f"tau1_ext_err_pct = {100 * (extracted[0] / TAU1 - 1):.3f}")
+    print(f"tau2_ext_err_pct = {100 * (extracted[2] / TAU2 - 1):.3f}")
 
 
 if __name__ == "__main__":

@@ -33,6 +33,9 @@ def test_model_and_compared_rows_name_their_source():
     assert results_table.source({"name": "sndr_model", "figure": "model.sndr_db"}) == "model, from block runs"
     assert results_table.source({"name": "model_agree", "figure": "dc.diff_pct"}) == "model against transistors"
     assert results_table.source({"name": "ota2_pm", "figure": "ota2_loop.pm_deg"}) == "transistors, schematic"
+    assert results_table.source({"name": "tau1_trim", "figure": "trim.tau1_err_pct"}) == "transistors, schematic"
+    assert results_table.source({"name": "tau1_extracted", "figure": "trim.tau1_ext_err_pct"}) == \
+        "transistors, integ1 extracted"
     with pytest.raises(ValueError):
         results_table.source({"name": "odd", "figure": "unknown.x"})
 
