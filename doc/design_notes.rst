@@ -42,7 +42,8 @@ typ, slow and fast, which reads R 1.3% high at slow.
 
 The capacitance at each code is the typical one of integ1's extracted bank (trim_bank bench, table
 in ``scripts/trim_bank_typ.txt``), not the bank law. The bank is 24 + code cmim units of 18.72 fF,
-and the layout adds 41 to 54 fF of wiring that depends on the code. The bottom-plate lines of the
+and the layout adds 41 to 54 fF of wiring that depends on the code, which the schematic estimates
+as 48 fF from each plate to its virtual ground. The bottom-plate lines of the
 bits couple to each other (18.0 fF between bp1 and bp3, 5.8 to 7.0 fF between neighbouring bits of
 the n half), to the virtual grounds while their bit is off and to the plates while it is on. So the
 steps between codes run from 10.9 fF (13 to 14) to 26.7 fF (11 to 12), and the halves differ by up
@@ -425,8 +426,8 @@ Phase margin lost on the extracted outputs
 One trim code for two integrators after drawing
    With the drawn integ1 at C0 = 27 units, typical picked code 3 and tau2 missed by -10.8%. The
    array adds about 57 fF from the virtual ground to the output, so tau1 read about 9% high at
-   every code while integ2 did not. C0 is 24 units of 3.48 um, and both time constants are within
-   2.6% after trim at every corner.
+   every code while integ2 did not. C0 is 24 units of 3.48 um, and both time constants of the
+   extraction are within 2.6% after trim at every corner.
 
 Valid one cycle early
    The sequencer's testbench found valid at the 129th rising edge after pd falls and integ1's reset
@@ -568,6 +569,26 @@ Short first clock pulse after pd
    and it already read 0.43 %FS at fast without the latch. The latch is held back until the
    comparison resolves better than its bound (signoff/pending).
 
+integ1's schematic missed the trimmed time constant
+   Measured on integ1's schematic at the code that the search on its extraction picks, tau1 read
+   -9.64% at typ (code 6), -10.06% at slow (code 1) and -5.93% at fast (code 14), against 5%, while
+   tau2 held. A search that trims tau1 on the schematic picked code 9 at typ and put tau2 at
+   +7.07%. C0 had been cut to 24 units for the 41 to 54 fF that the drawn array's wiring adds
+   between the plates and the virtual grounds, but that wiring existed only in the extraction,
+   and every bench simulated the extraction, so the schematic that the trim rows name was never
+   trimmed. The schematic now carries the array's wire load as cap_cpara instances: 48 fF from
+   each plate to its virtual ground (the mean over the codes of what the extraction adds at typ)
+   and 13 fF and 24 fF from the plates and virtual grounds to vssa. They carry ``lvs_ignore=open``,
+   because signoff's LVS refuses ideal elements, and make writes the schematic without them for
+   LVS and the extraction's match (106 devices and 23 ports match). The schematic's bank is then
+   497.2 fF + 18.72 fF x code, within 6.8 fF of the extracted table at every code and 3.3 fF of the
+   bank law. At the extraction's code it reads -1.94%, -0.84% and +0.38%, and trimmed by its own
+   search (codes 7, 1 and 14) +1.06%, -0.84% and +0.38% on tau1 and +1.11%, -0.60% and +0.20% on
+   tau2. Over 1.08 and 1.32 V and -40, 27 and 85 C at each corner tau1_trim lies from -1.30% to
+   +2.14% and tau2_trim from -1.89% to +2.32%. The figures come from ``signoff sim`` of the trim
+   bench outside CI: the misses at commit 29fe742, code 9 at commit 5a60073 with the schematic
+   netlist replaced by the one without wire loads, and the rest at commit 5a60073.
+
 
 Loop refit
    The loop parameters were measured at typical in the closed loop of transistors and refitted with
@@ -622,7 +643,8 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 ranges, on this release's circuits: ff at 1.08 V and 85 C with bcs passives (fast_low), ss at
 1.08 V and -40 C with bcs passives (slow_bcs), and ff at 1.32 V and 85 C with wcs passives
 (fast_wcs). The slow and cold crossing is the slow corner itself. ``make crossings`` runs them and
-writes the table below. Every figure met its row, so no case was added as a row.
+writes the table below, which comes from its run at commit 5a60073. Every figure met its row, so no
+case was added as a row.
 
 .. include:: crossings.rst
 

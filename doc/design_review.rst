@@ -225,3 +225,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        With the core rig's 1 Gohm shunts the sine deck at slow converges by source stepping (commit
        1b9f709, outside CI). A charge tolerance of 0.1 pC stopped both dc runs at slow at vref
        (design notes, charge tolerance), so the stop under looser tolerances stays open.
+   * - F10
+     - integ1's schematic has no wire load, so at the extraction's trim code tau1 reads -9.6% at typ.
+     - high
+     - The array's wire load in the schematic, left out of LVS.
+     - tau1_trim and tau2_trim on the schematic, and tau1_production_code.

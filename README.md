@@ -32,7 +32,9 @@ datasheet's. The clean-clone run of commit a062675 printed the same figures. The
 says where each figure comes from: the real-number model (whose parameters come from block runs
 that its bench makes at the same corner and sample), transistors with
 integ1 simulated from its Magic extraction (capacitance only) and the other cells from their
-schematics with estimated wire loads, schematics alone, the logic simulation, or the OpenROAD flow.
+schematics with estimated wire loads, schematics alone (among them the trim rows, on integ1's
+schematic with the estimated wire load of its drawn array), the logic simulation, or the OpenROAD
+flow.
 A mismatch row gives the sigma of its samples at typical, and a row with samples at slow gives each
 sample. Empty cells are corners that a row does not name.
 
@@ -80,7 +82,8 @@ time on 8 cores, against the plan's 150, and its sine run 42 CPU-minutes against
 <!-- end of results -->
 
 The drawn first integrator has its own configuration, `signoff/integ1.toml`: DRC clean, LVS
-matched (106 devices) and extracted with capacitance only. Its ota1 rows are refused there because
+matched (106 devices) against its schematic without the estimated wire loads, which make writes to
+`build/xschem/lvs/`, and extracted with capacitance only. Its ota1 rows are refused there because
 the bench's load and bias cells are not drawn, and the same bench in `signoff/oriel.toml`, which
 simulates the extraction, stands in (`signoff/pending`): 229.9 MHz and 67.6 deg at slow, 350.4 MHz
 and 65.0 deg at fast.
