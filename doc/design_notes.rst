@@ -707,4 +707,6 @@ The clean-clone CI of commit a062675, whose decks, options and figures are those
 a clock), its dc runs 6.4 to 7.1 each, and its eight sets of block runs 1.5 to 2.2 each. The earlier
 runs' CPU times are about twice these for the same decks, so a run's CPU time follows the load
 beside it and the host, and the margin to 180 CPU-minutes is small on a busy or slower machine.
-The sine run is the longest and sets the wall time.
+The sine run is the longest and sets the wall time. The clean-clone CI of commit 79eb664, whose
+trim bench also searches and runs on integ1's schematic, printed 9952 s of user and 49 s of system
+time, 167 CPU-minutes, and 2664 s of wall time on 8 cores, with 41.9 CPU-minutes in the sine deck.

@@ -100,7 +100,7 @@ yet" means that the covering bench exists or is planned but has no recorded resu
      - At most 500 MOS and 1.5 CPU-s per clock in oriel_core, sine at typical only, faults aimed at
        short benches.
      - Recorded in the design notes: 427 CPU-minutes of CI in the run of commit 452e5d3, and 165
-       with 2.38 CPU-s a clock in the sine run in that of commit a062675. Not met
+       with 2.38 CPU-s a clock in the sine run in that of commit a062675 (167 on commit 79eb664). Not met
        (signoff/pending), and the 64-cycle run at slow is not run.
    * - S1
      - The code pins are simulated on transistors only at zero input, where inverted or permuted
@@ -163,7 +163,8 @@ yet" means that the covering bench exists or is planned but has no recorded resu
        on a clean clone of commit b55412e, 427 on commit 452e5d3 with the model, logic and flow
        benches added, 339 on commit 56c4b43 with the sequencer in Icarus and shared block
        runs, and 165 for the same decks on commit a062675 with nothing else running (2692 s of
-       wall time on 8 cores). Within 180, over the plan's 150, listed in signoff/pending.
+       wall time on 8 cores), and 167 on commit 79eb664. Within 180, over the plan's 150, listed in
+       signoff/pending.
    * - F4
      - bias_start loads the OTA bias lines with a small diode, so it cannot see the 11 and 5 pF of
        gate that the integrators put on ib1 and ib2.
